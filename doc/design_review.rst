@@ -1,0 +1,148 @@
+.. ============================================================================
+.. design_review.rst       Review findings and the runs that cover them
+.. ============================================================================
+
+Blovey design review
+====================
+
+1. Plan review
+--------------
+
+The plan was reviewed before any circuit was designed, by hand calculation
+with device values from the PDK, and corrected. The corrected plan is the one
+built here. No limit was eased. The table below gives each finding, its
+severity, the fix, and the bench or row that covers it in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - CCII second pole set by the first-stage node (X gate, Z-copy gates,
+       level-shift capacitor), not by CX, leaving 21 to 45 degrees
+     - serious
+     - Budget with D = CX C1 + Cc (CX + C1), 160 uA first stage, Crf of 1 pF,
+       Cc near 0.9 pF
+     - stability bench, row phase_margin_ccii at every corner
+   * - 2
+     - IF bandwidth tied to the loop crossover, 130 MHz at ss_cold
+     - serious
+     - Bandwidth budgeted from the second-order X-to-Z transfer and the load
+       pole
+     - ac bench, row if_bandwidth at every corner
+   * - 3
+     - LO buffer power below its own switched capacitance
+     - serious
+     - Quad narrowed to 16 um, buffer costed as C V^2 f plus 10 %
+     - conversion bench, row supply_power
+   * - 4
+     - Rail-to-rail gates at ss_cold conduct a third of each half period
+     - serious
+     - Gates AC coupled and biased from a switch replica at V_Y plus V_GS
+     - conversion bench, row conversion_gain at ss_cold and ss_cold_lowrc
+   * - 5
+     - Gain below 10 dB with slow transistors and low passives
+     - serious
+     - Fourth corner ss_cold_lowrc, gain budget of 12.4 dB there
+     - row conversion_gain at ss_cold_lowrc
+   * - 6
+     - Gain budget used RL where the Z node sees RL in parallel with the
+       dividers and the copies
+     - serious
+     - Budget k RLeff, dividers of at least 100 RL, k = 2.5, RL near 520 ohm
+     - rows conversion_gain and if_bandwidth
+   * - 7
+     - Z-copy DC imbalance beyond the CMFB range
+     - serious
+     - Fixed PMOS current into the centre node, trimmed by the CMFB
+     - startup bench (output common mode settles at every corner), out_cm_v
+       printed by the conversion bench, row phase_margin_cmfb
+   * - 8
+     - CMFB amplifier without input range at 1.08 V
+     - serious
+     - Both inputs divided down to about 0.3 V by matched rppd dividers into a
+       PMOS-input amplifier
+     - startup and stability benches at ss_cold
+   * - 9
+     - Quad undefined with the LO absent, crowbar current, charge step at LO
+       start
+     - serious
+     - Gate bias holds the switches at threshold, weak pulls define the idle
+       state
+     - startup bench, row startup at every corner, idle_ma printed
+   * - 10
+     - Model front end missed Crf, Zx and reradiation loss
+     - serious
+     - Gc measured as IF current into X over RF-port voltage at the real LO
+     - row model_agreement, pending with the model
+   * - 11
+     - Model cubic from a DC sweep that clips
+     - serious
+     - Cubic terms from two-tone transients at 25 and 30 MHz
+     - row iip3, pending with the model
+   * - 12
+     - Noise estimate saw Crf as kilohms at 25 MHz
+     - minor
+     - Crf scaled by 5.525 GHz / 25 MHz in the noise bench alone, output side
+       weighted by (pi/2)^2
+     - noise bench, stretch row noise_figure
+   * - 13
+     - Held-quad benches read as placing ideal sources between blocks
+     - minor
+     - None. The held state ties the gates to the supply nets and leaves
+       lo_buffer out, which is the condition that the specification sets
+     - ac, stability and noise decks
+   * - 14
+     - Offset budget pessimistic, Z-copy mismatch left out
+     - minor
+     - Offset gain of 6 to 14 and Z-copy mismatch both budgeted
+     - row output_offset
+
+2. Second review
+----------------
+
+A second reading of the plan raised the cases below. Each is kept as a row or
+a bench feature where its part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - The two-tone G3 run on the held path with a 1 pF Crf sees kilohms at
+       25 MHz, so the switch distortion vanishes from the model's IIP3
+     - The G3 run must use the scaled Crf and match the linear port-to-X
+       current of the 5.525 GHz path
+     - model bench, pending with the model
+   * - 2
+     - An LO start from an idle state with one final inverter low drives one
+       gate pair towards 1.8 V
+     - Both final inverters idle high, so an LO start can only pull the gates
+       down
+     - row lo_gate_peak (startup.gate_peak_v at most 1.5 V at every corner)
+   * - 3
+     - CMFB margin shown only with a differential load that the common mode
+       cannot see
+     - pm_cmfb_deg measured with 0.5 pF across the outputs and again with
+       1 pF from each output to ground
+     - row phase_margin_cmfb, both loads printed under one name
+   * - 4
+     - The offset run ends before the gate bias has recovered from the idle
+       state, so the offset reads low
+     - Gate-bias settling checked across the measurement window
+     - rows gate_bias_steady and gate_bias_steady_offset
+   * - 5
+     - The LO-on settling time cannot exceed 100 ns in a run that ends at
+       600 ns, and its final value may still be moving
+     - Run to 900 ns and judge the drift of the LO-period means over the last
+       40 ns
+     - row startup, row startup_end_drift
