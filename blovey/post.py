@@ -53,13 +53,13 @@ def load(folder, name):
     return raw.single(Path(folder) / name)
 
 
-def gate_drift(time, plot, start, stop, span=5e-9):
-    """Largest move of a quad gate's LO-period mean across a window."""
+def gate_drift(time, plot, start, stop, span=22 * LO_PERIOD):
+    """Largest move of a quad gate's mean over whole LO periods across a window."""
     drift = 0.0
     for net in ("v(xdut.lo_p)", "v(xdut.lo_n)"):
         gate = raw.vector(plot, net)
-        first = measure.period_means(time, gate, LO_PERIOD, start, start + span).mean()
-        last = measure.period_means(time, gate, LO_PERIOD, stop - span, stop).mean()
+        first = measure.mean(time, gate, start, start + span)
+        last = measure.mean(time, gate, stop - span, stop)
         drift = max(drift, abs(last - first))
     return drift
 
