@@ -11,7 +11,7 @@ NETLISTS   := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIGS    := $(wildcard signoff/*.toml)
 MAINCONFIG := signoff/blovey.toml
 
-.PHONY: all netlists sim test check clean
+.PHONY: all netlists schematics sim bench test check clean
 
 all: netlists
 
@@ -55,3 +55,14 @@ check: netlists test
 
 clean:
 	rm -rf build
+
+# -----------------------------------------------------------------------------
+# Generated schematics
+# -----------------------------------------------------------------------------
+# ccii, if_load, bias and lo_buffer are typed out by scripts so that every
+# label lands on its pin; switch_quad is hand-written.
+
+schematics:
+	$(PYTHON) xschem/generators/ccii.py
+	$(PYTHON) xschem/generators/if_load_bias.py
+	$(PYTHON) xschem/generators/lo_buffer.py

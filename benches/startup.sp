@@ -14,9 +14,10 @@ cload ifp ifn 0.5p
 rsrcp rfp 0 50
 rsrcn rfn 0 50
 
-* LO held at one level until 500 ns, then 0 dBm trapezoid
-vlop  losp 0 pulse(-0.35  0.35 500n 25p 25p {0.5/5.5g-25p} {1/5.5g})
-vlon  losn 0 pulse( 0.35 -0.35 500n 25p 25p {0.5/5.5g-25p} {1/5.5g})
+* LO: 0 dBm trapezoid, 25 ps edges, 50 % duty. It starts mid-edge at 0 V, its
+* own average, so that the input coupling starts with its running charge.
+vlop  losp 0 pwl(0 0 12.5p  0.35 78.409p  0.35 103.409p -0.35 169.318p -0.35 181.818p 0) r=0 td=500n
+vlon  losn 0 pwl(0 0 12.5p -0.35 78.409p -0.35 103.409p  0.35 169.318p  0.35 181.818p 0) r=0 td=500n
 rlop  losp lop 50
 rlon  losn lon 50
 

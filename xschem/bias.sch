@@ -1,0 +1,73 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {==================================================} 0 -760 0 0 0.4 0.4 {}
+T {bias.sch    reference mirrors, bias lines and Y node} 0 -730 0 0 0.4 0.4 {}
+T {==================================================} 0 -700 0 0 0.4 0.4 {}
+T {typed out by xschem/generators/if_load_bias.py} 0 -670 0 0 0.25 0.25 {}
+T {ports} -520 -640 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -500 -600 0 0 {name=p1 lab=iref}
+C {devices/iopin.sym} -500 -570 0 0 {name=p2 lab=y}
+C {devices/iopin.sym} -500 -540 0 0 {name=p3 lab=nbias}
+C {devices/iopin.sym} -500 -510 0 0 {name=p4 lab=pbias}
+C {devices/iopin.sym} -500 -480 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -500 -450 0 0 {name=p6 lab=vss}
+T {reference} 0 -640 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -560 0 0 {name=M1 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -590 0 1 {name=l1 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} -20 -560 0 0 {name=l2 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 20 -530 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 -560 0 1 {name=l4 sig_type=std_logic lab=vss}
+T {20 uA, long to hold the ratio} 110 -570 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -420 0 0 {name=M2 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -450 0 1 {name=l5 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} -20 -420 0 0 {name=l6 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 20 -390 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 -420 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {20 uA into the pbias diode} 110 -430 0 0 0.25 0.25 {}
+T {bias lines} 600 -640 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -560 0 0 {name=M3 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -590 0 1 {name=l9 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 -560 0 0 {name=l10 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 620 -530 0 1 {name=l11 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 620 -560 0 1 {name=l12 sig_type=std_logic lab=vdd}
+T {pbias diode, two units at 20 uA} 710 -570 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -420 0 0 {name=M4 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -450 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 -420 0 0 {name=l14 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 620 -390 0 1 {name=l15 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 620 -420 0 1 {name=l16 sig_type=std_logic lab=vdd}
+T {20 uA into the nbias diode} 710 -430 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -280 0 0 {name=M5 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -310 0 1 {name=l17 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 580 -280 0 0 {name=l18 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 620 -250 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 -280 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {nbias diode, two units at 20 uA} 710 -290 0 0 0.25 0.25 {}
+T {Y node} 1200 -640 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -560 0 0 {name=M6 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -590 0 1 {name=l21 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1180 -560 0 0 {name=l22 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1220 -530 0 1 {name=l23 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 1220 -560 0 1 {name=l24 sig_type=std_logic lab=vdd}
+T {20 uA, two pbias units} 1310 -570 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1220 -420 0 0 {name=R1 w=1e-6 l=46.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1220 -450 0 0 {name=l25 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 1220 -390 0 0 {name=l26 sig_type=std_logic lab=vss}
+T {11.9 kohm, 0.25 V at tt} 1330 -430 0 0 0.25 0.25 {}
+T {bypass} 1800 -640 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1820 -560 0 0 {name=C1 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -590 0 0 {name=l27 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 1820 -530 0 0 {name=l28 sig_type=std_logic lab=vss}
+T {2 pF, holds Y against kickback} 1930 -570 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1820 -420 0 0 {name=C2 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -450 0 0 {name=l29 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1820 -390 0 0 {name=l30 sig_type=std_logic lab=vdd}
+T {0.5 pF, the gates add 2 to 3 pF} 1930 -430 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1820 -280 0 0 {name=C3 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -310 0 0 {name=l31 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1820 -250 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {0.5 pF, the gates add 2 to 3 pF} 1930 -290 0 0 0.25 0.25 {}

@@ -1,0 +1,182 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {==================================================} 0 -1160 0 0 0.4 0.4 {}
+T {lo_buffer.sch    inverter-chain LO driver for the quad gates} 0 -1130 0 0 0.4 0.4 {}
+T {==================================================} 0 -1100 0 0 0.4 0.4 {}
+T {typed out by xschem/generators/lo_buffer.py} 0 -1070 0 0 0.3 0.3 {}
+T {ports} -360 -1040 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -340 -1000 0 0 {name=p1 lab=lop}
+C {devices/iopin.sym} -340 -970 0 0 {name=p2 lab=lon}
+C {devices/iopin.sym} -340 -940 0 0 {name=p3 lab=lo_p}
+C {devices/iopin.sym} -340 -910 0 0 {name=p4 lab=lo_n}
+C {devices/iopin.sym} -340 -880 0 0 {name=p5 lab=pbias}
+C {devices/iopin.sym} -340 -850 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -340 -820 0 0 {name=p7 lab=vss}
+T {lo_p phase} 0 -1040 0 0 0.3 0.3 {}
+T {fed from lon, three inversions} 200 -1040 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 40 -920 0 0 {name=C11 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 40 -950 0 1 {name=l1 sig_type=std_logic lab=input_p}
+C {devices/lab_pin.sym} 40 -890 0 1 {name=l2 sig_type=std_logic lab=lon}
+T {0.25 pF, 4 % loss into stage 1} 100 -930 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 40 -720 0 0 {name=R11 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 40 -750 0 1 {name=l3 sig_type=std_logic lab=stage1_p}
+C {devices/lab_pin.sym} 40 -690 0 1 {name=l4 sig_type=std_logic lab=input_p}
+T {20 kohm self-bias, pole far below LO} 100 -730 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 40 -580 0 0 {name=R12 w=0.5e-6 l=73e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 40 -610 0 1 {name=l5 sig_type=std_logic lab=input_p}
+C {devices/lab_pin.sym} 40 -550 0 1 {name=l6 sig_type=std_logic lab=vss}
+T {215 kohm idle pull, stage 3 high} 100 -590 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -920 0 0 {name=M11 l=0.13u w=20u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 -950 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 -920 0 0 {name=l8 sig_type=std_logic lab=input_p}
+C {devices/lab_pin.sym} 440 -890 0 1 {name=l9 sig_type=std_logic lab=stage1_p}
+C {devices/lab_pin.sym} 440 -920 0 1 {name=l10 sig_type=std_logic lab=vdd}
+T {wide: gain from a 0.3 V input at ss_cold} 480 -930 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -800 0 0 {name=M12 l=0.13u w=10u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 -830 0 1 {name=l11 sig_type=std_logic lab=stage1_p}
+C {devices/lab_pin.sym} 400 -800 0 0 {name=l12 sig_type=std_logic lab=input_p}
+C {devices/lab_pin.sym} 440 -770 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 -800 0 1 {name=l14 sig_type=std_logic lab=vss}
+T {trip near vdd/2, sets idle crowbar} 480 -810 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -920 0 0 {name=M13 l=0.13u w=14u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 -950 0 1 {name=l15 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 760 -920 0 0 {name=l16 sig_type=std_logic lab=stage1_p}
+C {devices/lab_pin.sym} 800 -890 0 1 {name=l17 sig_type=std_logic lab=stage2_p}
+C {devices/lab_pin.sym} 800 -920 0 1 {name=l18 sig_type=std_logic lab=vdd}
+T {ratio 2.3: trip raised for duty} 840 -930 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 -800 0 0 {name=M14 l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 -830 0 1 {name=l19 sig_type=std_logic lab=stage2_p}
+C {devices/lab_pin.sym} 760 -800 0 0 {name=l20 sig_type=std_logic lab=stage1_p}
+C {devices/lab_pin.sym} 800 -770 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 -800 0 1 {name=l22 sig_type=std_logic lab=vss}
+T {stage 1 fan-out under 1 for speed} 840 -810 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -920 0 0 {name=M15 l=0.13u w=16u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1160 -950 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1120 -920 0 0 {name=l24 sig_type=std_logic lab=stage2_p}
+C {devices/lab_pin.sym} 1160 -890 0 1 {name=l25 sig_type=std_logic lab=drive_p}
+C {devices/lab_pin.sym} 1160 -920 0 1 {name=l26 sig_type=std_logic lab=vdd}
+T {ratio 1.8: trip lowered for duty} 1200 -930 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -800 0 0 {name=M16 l=0.13u w=9u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1160 -830 0 1 {name=l27 sig_type=std_logic lab=drive_p}
+C {devices/lab_pin.sym} 1120 -800 0 0 {name=l28 sig_type=std_logic lab=stage2_p}
+C {devices/lab_pin.sym} 1160 -770 0 1 {name=l29 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1160 -800 0 1 {name=l30 sig_type=std_logic lab=vss}
+T {30 ps edges into 110 fF at tt} 1200 -810 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 -920 0 0 {name=C12 model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -950 0 1 {name=l31 sig_type=std_logic lab=lo_p}
+C {devices/lab_pin.sym} 1500 -890 0 1 {name=l32 sig_type=std_logic lab=drive_p}
+T {0.8 pF, 88 % of swing on gate} 1560 -930 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1500 -720 0 0 {name=R13 w=0.5e-6 l=3.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1500 -750 0 1 {name=l33 sig_type=std_logic lab=lo_p}
+C {devices/lab_pin.sym} 1500 -690 0 1 {name=l34 sig_type=std_logic lab=gate_bias}
+T {10 kohm, 9 ns gate bias recovery} 1560 -730 0 0 0.25 0.25 {}
+T {lo_n phase} 0 -480 0 0 0.3 0.3 {}
+T {fed from lop, three inversions} 200 -480 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 40 -360 0 0 {name=C21 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 40 -390 0 1 {name=l35 sig_type=std_logic lab=input_n}
+C {devices/lab_pin.sym} 40 -330 0 1 {name=l36 sig_type=std_logic lab=lop}
+T {0.25 pF, 4 % loss into stage 1} 100 -370 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 40 -160 0 0 {name=R21 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 40 -190 0 1 {name=l37 sig_type=std_logic lab=stage1_n}
+C {devices/lab_pin.sym} 40 -130 0 1 {name=l38 sig_type=std_logic lab=input_n}
+T {20 kohm self-bias, pole far below LO} 100 -170 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 40 -20 0 0 {name=R22 w=0.5e-6 l=73e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 40 -50 0 1 {name=l39 sig_type=std_logic lab=input_n}
+C {devices/lab_pin.sym} 40 10 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {215 kohm idle pull, stage 3 high} 100 -30 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -360 0 0 {name=M21 l=0.13u w=20u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 -390 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 -360 0 0 {name=l42 sig_type=std_logic lab=input_n}
+C {devices/lab_pin.sym} 440 -330 0 1 {name=l43 sig_type=std_logic lab=stage1_n}
+C {devices/lab_pin.sym} 440 -360 0 1 {name=l44 sig_type=std_logic lab=vdd}
+T {wide: gain from a 0.3 V input at ss_cold} 480 -370 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -240 0 0 {name=M22 l=0.13u w=10u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 -270 0 1 {name=l45 sig_type=std_logic lab=stage1_n}
+C {devices/lab_pin.sym} 400 -240 0 0 {name=l46 sig_type=std_logic lab=input_n}
+C {devices/lab_pin.sym} 440 -210 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 -240 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {trip near vdd/2, sets idle crowbar} 480 -250 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -360 0 0 {name=M23 l=0.13u w=14u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 -390 0 1 {name=l49 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 760 -360 0 0 {name=l50 sig_type=std_logic lab=stage1_n}
+C {devices/lab_pin.sym} 800 -330 0 1 {name=l51 sig_type=std_logic lab=stage2_n}
+C {devices/lab_pin.sym} 800 -360 0 1 {name=l52 sig_type=std_logic lab=vdd}
+T {ratio 2.3: trip raised for duty} 840 -370 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 -240 0 0 {name=M24 l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 -270 0 1 {name=l53 sig_type=std_logic lab=stage2_n}
+C {devices/lab_pin.sym} 760 -240 0 0 {name=l54 sig_type=std_logic lab=stage1_n}
+C {devices/lab_pin.sym} 800 -210 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 -240 0 1 {name=l56 sig_type=std_logic lab=vss}
+T {stage 1 fan-out under 1 for speed} 840 -250 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -360 0 0 {name=M25 l=0.13u w=16u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1160 -390 0 1 {name=l57 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1120 -360 0 0 {name=l58 sig_type=std_logic lab=stage2_n}
+C {devices/lab_pin.sym} 1160 -330 0 1 {name=l59 sig_type=std_logic lab=drive_n}
+C {devices/lab_pin.sym} 1160 -360 0 1 {name=l60 sig_type=std_logic lab=vdd}
+T {ratio 1.8: trip lowered for duty} 1200 -370 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -240 0 0 {name=M26 l=0.13u w=9u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1160 -270 0 1 {name=l61 sig_type=std_logic lab=drive_n}
+C {devices/lab_pin.sym} 1120 -240 0 0 {name=l62 sig_type=std_logic lab=stage2_n}
+C {devices/lab_pin.sym} 1160 -210 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1160 -240 0 1 {name=l64 sig_type=std_logic lab=vss}
+T {30 ps edges into 110 fF at tt} 1200 -250 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 -360 0 0 {name=C22 model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -390 0 1 {name=l65 sig_type=std_logic lab=lo_n}
+C {devices/lab_pin.sym} 1500 -330 0 1 {name=l66 sig_type=std_logic lab=drive_n}
+T {0.8 pF, 88 % of swing on gate} 1560 -370 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1500 -160 0 0 {name=R23 w=0.5e-6 l=3.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1500 -190 0 1 {name=l67 sig_type=std_logic lab=lo_n}
+C {devices/lab_pin.sym} 1500 -130 0 1 {name=l68 sig_type=std_logic lab=gate_bias}
+T {10 kohm, 9 ns gate bias recovery} 1560 -170 0 0 0.25 0.25 {}
+T {gate bias replica} 0 100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 220 0 0 {name=M1 l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 190 0 1 {name=l69 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 220 0 0 {name=l70 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 440 250 0 1 {name=l71 sig_type=std_logic lab=gate_bias}
+C {devices/lab_pin.sym} 440 220 0 1 {name=l72 sig_type=std_logic lab=vdd}
+T {80 uA, recharges both gates at LO start} 480 210 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 380 0 0 {name=M2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 350 0 1 {name=l73 sig_type=std_logic lab=gate_bias}
+C {devices/lab_pin.sym} 400 380 0 0 {name=l74 sig_type=std_logic lab=gate_bias}
+C {devices/lab_pin.sym} 440 410 0 1 {name=l75 sig_type=std_logic lab=y_copy}
+C {devices/lab_pin.sym} 440 380 0 1 {name=l76 sig_type=std_logic lab=vss}
+T {quad switch at 5 uA/um, threshold} 480 370 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 40 380 0 0 {name=R1 w=1e-6 l=11.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 40 350 0 1 {name=l77 sig_type=std_logic lab=y_copy}
+C {devices/lab_pin.sym} 40 410 0 1 {name=l78 sig_type=std_logic lab=vss}
+T {3.1 kohm, 80 uA gives V_Y} 100 370 0 0 0.25 0.25 {}
+T {wire loads} 1000 100 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 220 0 0 {name=C31 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1000 190 0 1 {name=l79 sig_type=std_logic lab=input_p}
+C {devices/lab_pin.sym} 1000 250 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1160 220 0 0 {name=C32 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1160 190 0 1 {name=l81 sig_type=std_logic lab=stage1_p}
+C {devices/lab_pin.sym} 1160 250 0 1 {name=l82 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1320 220 0 0 {name=C33 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1320 190 0 1 {name=l83 sig_type=std_logic lab=stage2_p}
+C {devices/lab_pin.sym} 1320 250 0 1 {name=l84 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1480 220 0 0 {name=C34 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1480 190 0 1 {name=l85 sig_type=std_logic lab=drive_p}
+C {devices/lab_pin.sym} 1480 250 0 1 {name=l86 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1640 220 0 0 {name=C35 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1640 190 0 1 {name=l87 sig_type=std_logic lab=input_n}
+C {devices/lab_pin.sym} 1640 250 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 380 0 0 {name=C36 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1000 350 0 1 {name=l89 sig_type=std_logic lab=stage1_n}
+C {devices/lab_pin.sym} 1000 410 0 1 {name=l90 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1160 380 0 0 {name=C37 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1160 350 0 1 {name=l91 sig_type=std_logic lab=stage2_n}
+C {devices/lab_pin.sym} 1160 410 0 1 {name=l92 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1320 380 0 0 {name=C38 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1320 350 0 1 {name=l93 sig_type=std_logic lab=drive_n}
+C {devices/lab_pin.sym} 1320 410 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1480 380 0 0 {name=C39 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1480 350 0 1 {name=l95 sig_type=std_logic lab=gate_bias}
+C {devices/lab_pin.sym} 1480 410 0 1 {name=l96 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1640 380 0 0 {name=C40 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1640 350 0 1 {name=l97 sig_type=std_logic lab=y_copy}
+C {devices/lab_pin.sym} 1640 410 0 1 {name=l98 sig_type=std_logic lab=vss}
