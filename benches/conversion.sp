@@ -31,9 +31,10 @@ vlon  losn 0 pwl(0 0 12.5p -0.35 78.409p -0.35 103.409p  0.35 169.318p  0.35 181
 rlop  losp lop 50
 rlon  losn lon 50
 
-* LO coupling capacitors start at their running charge, each drive node at its
-* average, so that the gate bias need not recover from the idle state
-.ic v(xdut.xlo.drive_p)={vdd/2} v(xdut.xlo.drive_n)={vdd/2}
+* LO coupling capacitors start near their running charge, each drive node near
+* its average (0.52 to 0.74 vdd over the corners), so that the gates settle
+* within the 35 ns before the window
+.ic v(xdut.xlo.drive_p)={0.6*vdd} v(xdut.xlo.drive_n)={0.6*vdd}
 
 .save v(rfp) v(rfn) v(ifp) v(ifn) i(vdd) v(xdut.lo_p) v(xdut.lo_n)
 
@@ -41,8 +42,8 @@ rlon  losn lon 50
 set num_threads=1
 set filetype=binary
 
-* 10 ns settling, then 40 ns: 220 LO and 221 RF periods
-tran 1p 50n 10n 5p
+* 35 ns settling, then 40 ns: 220 LO and 221 RF periods
+tran 1p 75n 35n 5p
 linearize
 write conversion.raw v(rfp) v(rfn) v(ifp) v(ifn) i(vdd) v(xdut.lo_p) v(xdut.lo_n)
 .endc

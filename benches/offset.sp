@@ -22,7 +22,7 @@ rlop  losp lop 50
 rlon  losn lon 50
 
 * LO coupling capacitors start at their running charge
-.ic v(xdut.xlo.drive_p)={vdd/2} v(xdut.xlo.drive_n)={vdd/2}
+.ic v(xdut.xlo.drive_p)={0.6*vdd} v(xdut.xlo.drive_n)={0.6*vdd}
 
 .save v(ifp) v(ifn) v(xdut.lo_p) v(xdut.lo_n)
 
@@ -30,8 +30,8 @@ rlon  losn lon 50
 set num_threads=1
 set filetype=binary
 
-* 10 ns settling, then 10 ns (55 LO periods)
-tran 1p 20n 10n 5p
+* 35 ns settling, then 10 ns (55 LO periods)
+tran 1p 45n 35n 5p
 linearize
 write offset.raw v(ifp) v(ifn) v(xdut.lo_p) v(xdut.lo_n)
 .endc

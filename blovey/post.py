@@ -20,13 +20,18 @@ LO_HZ = 5.5e9
 IF_HZ = 25e6
 LO_PERIOD = 1 / LO_HZ
 
-# conversion window: 10 ns settling, then 220 LO periods
-WINDOW_START = 10e-9
-WINDOW_STOP = 50e-9
+# conversion window: 35 ns settling, then 220 LO periods
+WINDOW_START = 35e-9
+WINDOW_STOP = 75e-9
 
-# noise sources and the output side of the estimate
+# offset window: 35 ns settling, then 55 LO periods
+OFFSET_START = 35e-9
+OFFSET_STOP = 45e-9
+
+# noise sources and the output side of the estimate: the IF load and the Z
+# copies (M8 and M9 of each ccii)
 SOURCE_RESISTORS = {"rsrcp", "rsrcn"}
-OUTPUT_SIDE = re.compile(r"(^|\.)xload\.|(^|\.)xc[pn]\.x?m?z", re.IGNORECASE)
+OUTPUT_SIDE = re.compile(r"\.xload\.|\.xc[pn]\.xm[89]\.", re.IGNORECASE)
 OUTPUT_WEIGHT = (math.pi / 2) ** 2
 
 # startup timing
@@ -118,8 +123,8 @@ def offset(folder):
     plot = load(folder, "offset.raw")
     time = raw.vector(plot, "time").real
     output = raw.vector(plot, "v(ifp)") - raw.vector(plot, "v(ifn)")
-    emit("offset_mv", measure.mean(time, output, 10e-9, 20e-9) * 1e3)
-    emit("gate_drift_mv", gate_drift(time, plot, 10e-9, 20e-9) * 1e3)
+    emit("offset_mv", measure.mean(time, output, OFFSET_START, OFFSET_STOP) * 1e3)
+    emit("gate_drift_mv", gate_drift(time, plot, OFFSET_START, OFFSET_STOP) * 1e3)
 
 
 def noise(folder):

@@ -26,7 +26,7 @@ def figures(capsys):
 # -----------------------------------------------------------------------------
 
 def conversion_record(folder, if_amplitude=0.05, current=-5e-3, drift_p=0.0, drift_n=0.0, sign=1):
-    time = 10e-9 + np.arange(0, 40001) * STEP
+    time = post.WINDOW_START + np.arange(0, 40001) * STEP
     rf = 0.01 * np.sin(2 * math.pi * post.RF_HZ * time)
     output = sign * if_amplitude * np.sin(2 * math.pi * post.IF_HZ * time + 0.4) \
         + 0.001 * np.sin(2 * math.pi * post.LO_HZ * time)
@@ -180,3 +180,27 @@ def test_startup_slow_drift_is_seen(tmp_path, capsys):
     startup_record(tmp_path, 200e-9, 5e-9)
     assert post.main(["startup", "--dir", str(tmp_path)]) == 0
     assert figures(capsys)["end_drift_mv"][0] > 0.5
+
+
+# -----------------------------------------------------------------------------
+# Noise
+# -----------------------------------------------------------------------------
+
+def noise_record(folder, densities):
+    vectors = {"frequency": np.array([25e6])}
+    vectors.update({f"onoise_{name}": np.array([value]) for name, value in densities.items()})
+    vectors["onoise_spectrum"] = np.array([1.0])
+    write(folder / "noise.raw", "Noise Spectral Density Curves", vectors)
+
+
+def test_noise_weights_load_and_z_copies(tmp_path, capsys):
+    noise_record(tmp_path, {"rsrcp": 1.0, "rsrcn": 1.0, "n.xdut.xcp.xm2.nsg13_lv_pmos": 1.0,
+                            "n.xdut.xcp.xm8.nsg13_lv_nmos": 1.0, "n.xdut.xload.xr1.nr1": 1.0})
+    assert post.main(["noise", "--dir", str(tmp_path)]) == 0
+    expected = 10 * math.log10((3 + 2 * (math.pi / 2) ** 2) / 2)
+    assert figures(capsys)["nf_dsb_db"][0] == pytest.approx(expected, abs=1e-4)
+
+
+def test_noise_without_source_fails(tmp_path):
+    noise_record(tmp_path, {"n.xdut.xload.xr1.nr1": 1.0})
+    assert post.main(["noise", "--dir", str(tmp_path)]) == 1

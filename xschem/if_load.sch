@@ -18,11 +18,11 @@ C {devices/iopin.sym} -500 -450 0 0 {name=p6 lab=pbias}
 C {devices/iopin.sym} -500 -420 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -500 -390 0 0 {name=p8 lab=vss}
 T {load resistors} 0 -640 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 40 -560 0 0 {name=R1 w=2e-6 l=3.78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 40 -560 0 0 {name=R1 w=2e-6 l=5.52e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 40 -590 0 0 {name=l1 sig_type=std_logic lab=ifp}
 C {devices/lab_pin.sym} 40 -530 0 0 {name=l2 sig_type=std_logic lab=centre}
-T {520 ohm, sets k RLeff} 150 -570 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 40 -420 0 0 {name=R2 w=2e-6 l=3.78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {750 ohm, sets k RLeff} 150 -570 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 40 -420 0 0 {name=R2 w=2e-6 l=5.52e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 40 -450 0 0 {name=l3 sig_type=std_logic lab=ifn}
 C {devices/lab_pin.sym} 40 -390 0 0 {name=l4 sig_type=std_logic lab=centre}
 T {matches R1} 150 -430 0 0 0.25 0.25 {}

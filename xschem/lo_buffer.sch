@@ -70,10 +70,10 @@ C {sg13g2_pr/cap_cmim.sym} 1500 -920 0 0 {name=C12 model=cap_cmim w=23e-6 l=23e-
 C {devices/lab_pin.sym} 1500 -950 0 1 {name=l31 sig_type=std_logic lab=lo_p}
 C {devices/lab_pin.sym} 1500 -890 0 1 {name=l32 sig_type=std_logic lab=drive_p}
 T {0.8 pF, 88 % of swing on gate} 1560 -930 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 1500 -720 0 0 {name=R13 w=0.5e-6 l=3.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1500 -720 0 0 {name=R13 w=0.5e-6 l=1.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1500 -750 0 1 {name=l33 sig_type=std_logic lab=lo_p}
 C {devices/lab_pin.sym} 1500 -690 0 1 {name=l34 sig_type=std_logic lab=gate_bias}
-T {10 kohm, 9 ns gate bias recovery} 1560 -730 0 0 0.25 0.25 {}
+T {5 kohm, 4.5 ns gate bias recovery} 1560 -730 0 0 0.25 0.25 {}
 T {lo_n phase} 0 -480 0 0 0.3 0.3 {}
 T {fed from lop, three inversions} 200 -480 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 40 -360 0 0 {name=C21 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
@@ -128,10 +128,10 @@ C {sg13g2_pr/cap_cmim.sym} 1500 -360 0 0 {name=C22 model=cap_cmim w=23e-6 l=23e-
 C {devices/lab_pin.sym} 1500 -390 0 1 {name=l65 sig_type=std_logic lab=lo_n}
 C {devices/lab_pin.sym} 1500 -330 0 1 {name=l66 sig_type=std_logic lab=drive_n}
 T {0.8 pF, 88 % of swing on gate} 1560 -370 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 1500 -160 0 0 {name=R23 w=0.5e-6 l=3.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1500 -160 0 0 {name=R23 w=0.5e-6 l=1.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1500 -190 0 1 {name=l67 sig_type=std_logic lab=lo_n}
 C {devices/lab_pin.sym} 1500 -130 0 1 {name=l68 sig_type=std_logic lab=gate_bias}
-T {10 kohm, 9 ns gate bias recovery} 1560 -170 0 0 0.25 0.25 {}
+T {5 kohm, 4.5 ns gate bias recovery} 1560 -170 0 0 0.25 0.25 {}
 T {gate bias replica} 0 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 220 0 0 {name=M1 l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 190 0 1 {name=l69 sig_type=std_logic lab=vdd}

@@ -146,7 +146,7 @@ def if_load(p):
 
     s.text(0, -640, "load resistors", 0.3)
     s.device("rppd", "R1", 40, -560, {"P": "ifp", "M": "centre"},
-             "520 ohm, sets k RLeff", w="2e-6", l=p["rl_l"])
+             "750 ohm, sets k RLeff", w="2e-6", l=p["rl_l"])
     s.device("rppd", "R2", 40, -420, {"P": "ifn", "M": "centre"},
              "matches R1", w="2e-6", l=p["rl_l"])
 
@@ -247,7 +247,7 @@ def bias(p):
 # ------------------------------------------------------------------------------
 
 IF_LOAD = dict(
-    rl_l="3.78e-6", unit_l="116.5e-6",
+    rl_l="5.52e-6", unit_l="116.5e-6",
     m1_w="32u", m1_ng=8, m1_note="80 uA fixed, eight pbias units",
     m2_w="10u", m3_w="40u", m3_ng=4, trim_l="0.5u",
     m3_note="4x M2, trims 30 to 210 uA",

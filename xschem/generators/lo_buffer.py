@@ -74,7 +74,7 @@ for index, port in enumerate(['lop', 'lon', 'lo_p', 'lo_n', 'pbias', 'vdd', 'vss
 # one chain per gate; three inversions, so lo_p follows lop
 sizes = dict(cin=('13e-6', '13e-6'), rf=('0.5e-6', '38e-6'), rp=('0.5e-6', '73e-6'),
              n1=('10u', 7), p1=('20u', 13), n2=('6u', 4), p2=('14u', 9), n3=('9u', 6), p3=('16u', 11),
-             cout=('23e-6', '23e-6'), rg=('0.5e-6', '3.2e-6'))
+             cout=('23e-6', '23e-6'), rg=('0.5e-6', '1.6e-6'))
 chains = [('lo_p phase', 'lon', 'lo_p', '_p', 0, -1040, 1), ('lo_n phase', 'lop', 'lo_n', '_n', 0, -480, 2)]
 for title, source, gate, suffix, x0, y0, index in chains:
     text(title, x0, y0)
@@ -100,7 +100,7 @@ for title, source, gate, suffix, x0, y0, index in chains:
         '30 ps edges into 110 fF at tt')
     mim(f'C{index}2', x0 + 1500, y, *sizes['cout'], [gate, drive], '0.8 pF, 88 % of swing on gate')
     resistor(RHIGH, f'R{index}3', x0 + 1500, y + 200, *sizes['rg'], [gate, 'gate_bias'],
-             '10 kohm, 9 ns gate bias recovery')
+             '5 kohm, 4.5 ns gate bias recovery')
 
 text('gate bias replica', 0, 100)
 mos(PMOS, 'M1', 420, 220, '32u', 8, ['vdd', 'pbias', 'gate_bias', 'vdd'],
