@@ -5,15 +5,131 @@
 Blovey design notes
 ===================
 
-Each entry is a failure met while designing, its cause and its fix. The run
-that showed it is named as bench and corner.
+Each entry is a failure met while designing, its cause and its fix. Block
+figures come from the block testbenches that were run while each cell was
+sized (plain ngspice, schematic); mixer figures name the project bench and
+corner.
 
-1. Measurement
+1. CCII
+------
+
+1.1 Low phase margin with the planned compensation
+   With 0.9 pF and 300 ohm the follower loop had 41 degrees at tt in the block
+   testbench. The nulling zero sat far above crossover and the load-mirror pole
+   cost phase. Rz was raised to 800 ohm (zero near crossover), the mirror load
+   shortened from 1.5 um to 1 um, and Cc raised to 1.5 pF.
+
+1.2 Zx of 59 ohm at 25 MHz
+   Zx rises with frequency as 2 pi f (Cc + C1) / (gm1 gm2), and the first-stage
+   node carries about 0.85 pF because the Z-copy gates are Miller-multiplied
+   from z. A 320 uA tail, a wider pair in weak inversion and 250 uA in the X
+   stage brought Zx to 42 ohm at tt in the block testbench.
+
+1.3 Systematic offset of -5.9 mV at ff_hot
+   The NMOS X gate did not sit at the mirror diode's voltage, since the two had
+   different lengths. The load was resized (16u/1u against the 24u X device),
+   leaving -2.0 to +1.25 mV over the corners.
+
+1.4 X-stage quiescent current 24 % high
+   The nbias mirror in the PMOS replica sees a higher Vds than its diode and
+   copied 24.7 uA. The replica ratio was set to 1/10 to land near 250 uA.
+
+1.5 Current transfer below k = 2.5 (not fixed)
+   The 0.3 um Z copies' output conductance shunts the load, so the transfer is
+   2.12 to 2.27. The loss was recovered by raising RL (see 3.2).
+
+1.6 Mismatch samples that did not change
+   ngspice's mc_source did not redraw the mismatch, so ten samples were
+   identical. Each sample is now its own run with its own seed.
+
+2. LO buffer
+------------
+
+2.1 Chain did not toggle with a small first stage
+   A 0.5u/1u first stage driven by about 0.33 V around its trip point slewed and
+   never switched. The first stage is now wider than the second.
+
+2.2 Idle pull skews the duty cycle
+   The weak pull that parks the chain with its outputs high shifts the
+   first-stage average by about 30 mV, which the DC-coupled chain turns into a
+   duty error. The P/N ratios of stages 2 and 3 re-centre it at tt. The duty is
+   still 52 to 55 % over the corners.
+
+2.3 Gate bias sagged at the LO start
+   Both gates drew more current through Rg than a 40 uA replica supplied. The
+   replica now carries 80 uA with no bypass on gate_bias.
+
+2.4 Stuck at ss_cold with the tt sizes
+   The gate swing fell to 0.05 V peak-to-peak. The chain was widened, which
+   raised the idle current (0.79 mA at tt, 2.3 mA at ff_hot in the block
+   testbench).
+
+2.5 Gate averages still moving in the conversion window
+   In the first mixer runs (conversion bench, tt) the quad gate averages moved
+   by 289 mV across the window. The LO sources started at -0.35 V, so the
+   input coupling capacitors held the wrong charge, and the output coupling
+   capacitors held the idle-state charge. The LO sources now start mid-edge at
+   0 V, their own average, the drive nodes are preset to 0.6 vdd, Rg was
+   lowered from 10 kohm to 5 kohm, and the window starts after 35 ns. The drift
+   is now below 10 mV at every corner (row gate_bias_steady).
+
+2.6 Slow corners slew-limited
+   At ss_cold_lowrc every stage output is a triangle and the drive node swings
+   only 0.40 to 1.12 V, so the gates swing 0.66 V peak-to-peak and Ron is near
+   114 ohm (conversion bench, long run). Conversion gain at this corner is the
+   lowest of the four. Not fixed in this cut.
+
+3. IF load and bias
+-------------------
+
+3.1 Trim device could not turn off at ff_hot
+   A PMOS trim device driven directly by the PMOS-input amplifier needs about
+   1 V on its gate, above the amplifier's 0.65 V output range. The amplifier now
+   drives an NMOS whose current a 1:4 PMOS mirror returns to the centre node.
+
+3.2 Centre current and load resistance
+   The planned single 200 uA source cannot cover 50 to 140 uA of imbalance on
+   each side. A fixed 80 uA plus a trim mirror of 30 to 212 uA is used. RL was
+   raised from 520 to 750 ohm after the first mixer runs gave 10.2 dB at
+   ss_cold_lowrc (conversion bench), because the IF bandwidth had 280 MHz of
+   margin.
+
+3.3 CMFB margin with the load in common mode
+   With 1 pF from each output to ground the margin was 40 to 55 degrees in the
+   block testbench. About 4 kohm in series with the pole capacitor set a zero
+   near the output pole.
+
+3.4 Bias lines slow to settle
+   With 10 uA diodes the bias lines, loaded by about 3 pF of gates, settled in
+   500 to 740 ns. The diodes now carry 20 uA as two units at the same current
+   density, with 0.5 pF bypasses and 2 pF on y.
+
+3.5 Mirror ratio and y voltage
+   The iref mirror copied 13 to 16 % high at ff_hot, so it is now 4 um long. The
+   Y resistor is 11.9 kohm, which puts y at 0.250 V at tt.
+
+3.6 Common-mode start-up slewed
+   The 5 uA CMFB amplifier slewed 3.75 pF up from 0 V in 283 to 486 ns in the
+   block testbench. The pole capacitor is split between vss and vdd, so the vdd
+   ramp carries it near its final voltage.
+
+3.7 Common mode settled in 296 ns at ff_hot
+   In the whole mixer the CMFB loop crossed unity near 2 MHz (stability bench,
+   every corner) and the output common mode needed 296 ns after the supply ramp
+   at ff_hot (startup bench), against 300 ns. The amplifier tail was doubled to
+   10 uA, the pole capacitance cut to 1.24 pF and the zero resistor raised to
+   about 6.6 kohm. The loop now crosses near 10 MHz with 69 degrees or more, and
+   the start-up settling at ff_hot fell to 105 ns.
+
+4. Measurement
 --------------
 
-1.1 Gate drift read from LO-period means
-   The first gate-drift figure averaged whole LO periods on a 1 ps grid, where
-   a period of 181.8 ps holds no whole number of samples. A square gate
-   waveform then gave up to 0.5 mV of drift that was not there. The figure now
-   averages spans of 22 LO periods (exactly 4 ns, a whole number of samples)
-   at both ends of the window.
+4.1 Gate drift read from LO-period means
+   The first gate-drift figure averaged single LO periods on a 1 ps grid, where
+   a period of 181.8 ps holds no whole number of samples. It now averages spans
+   of 22 LO periods (exactly 4 ns) at both ends of the window.
+
+4.2 Noise estimate missed the Z copies
+   The first output-side pattern matched no Z-copy device, so their noise was
+   not weighted. The pattern now names M8 and M9 of each CCII, and a test holds
+   it.

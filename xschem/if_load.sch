@@ -89,28 +89,28 @@ C {devices/lab_pin.sym} -20 240 0 0 {name=l36 sig_type=std_logic lab=cm_centre}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 240 0 1 {name=l38 sig_type=std_logic lab=vss}
 T {gate range inside amplifier swing} 110 230 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 380 0 0 {name=R12 w=1e-6 l=15.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 380 0 0 {name=R12 w=1e-6 l=26e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 350 0 0 {name=l39 sig_type=std_logic lab=cm_centre}
 C {devices/lab_pin.sym} 0 410 0 0 {name=l40 sig_type=std_logic lab=comp}
-T {zero near the output pole} 110 370 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=C1 model=cap_cmim w=41.6e-6 l=41.6e-6 m=1 spiceprefix=X}
+T {about 6.6 kohm, zero near the output pole} 110 370 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=C1 model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 490 0 0 {name=l41 sig_type=std_logic lab=comp}
 C {devices/lab_pin.sym} 0 550 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {dominant pole, 2.6 pF} 110 510 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 660 0 0 {name=C2 model=cap_cmim w=27.7e-6 l=27.7e-6 m=1 spiceprefix=X}
+T {dominant pole, 0.86 pF} 110 510 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 660 0 0 {name=C2 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l43 sig_type=std_logic lab=comp}
 C {devices/lab_pin.sym} 0 690 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {1.15 pF, comp starts near 0.3 vdd} 110 650 0 0 0.25 0.25 {}
+T {0.38 pF, comp starts near 0.3 vdd} 110 650 0 0 0.25 0.25 {}
 T {C1 and C2 split the pole capacitance so that the vdd ramp} -200 740 0 0 0.25 0.25 {}
 T {leaves comp near its final voltage, because the 5 uA amplifier} -200 765 0 0 0.25 0.25 {}
 T {would need 300 ns to slew it up from vss.} -200 790 0 0 0.25 0.25 {}
 T {CMFB amplifier} 1800 -640 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -560 0 0 {name=M5 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -560 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -590 0 1 {name=l45 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1780 -560 0 0 {name=l46 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1820 -530 0 1 {name=l47 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1820 -560 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {5 uA tail, half a pbias unit} 1910 -570 0 0 0.25 0.25 {}
+T {10 uA tail, one pbias unit} 1910 -570 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -420 0 0 {name=M6 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -450 0 1 {name=l49 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1780 -420 0 0 {name=l50 sig_type=std_logic lab=sense}
