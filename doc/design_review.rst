@@ -122,7 +122,7 @@ a bench feature where its part exists.
        25 MHz, so the switch distortion vanishes from the model's IIP3
      - The G3 run must use the scaled Crf and match the linear port-to-X
        current of the 5.525 GHz path
-     - model bench, pending with the model
+     - model bench, not built yet (pending key model)
    * - 2
      - An LO start from an idle state with one final inverter low drives one
        gate pair towards 1.8 V
@@ -138,7 +138,9 @@ a bench feature where its part exists.
    * - 4
      - The offset run ends before the gate bias has recovered from the idle
        state, so the offset reads low
-     - Gate-bias settling checked across the measurement window
+     - The LO sources start mid-edge at their own average, the drive nodes
+       are preset near their running average, the window starts after 35 ns,
+       and the gate averages must stay within 10 mV across the window
      - rows gate_bias_steady and gate_bias_steady_offset
    * - 5
      - The LO-on settling time cannot exceed 100 ns in a run that ends at
