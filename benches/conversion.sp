@@ -37,6 +37,7 @@ rlon  losn lon 50
 .ic v(xdut.xlo.drive_p)={0.6*vdd} v(xdut.xlo.drive_n)={0.6*vdd}
 
 .save v(rfp) v(rfn) v(ifp) v(ifn) i(vdd) v(xdut.lo_p) v(xdut.lo_n)
++ v(xdut.cm) v(xdut.xcore.xload.tail) v(xdut.xcore.xload.centre)
 
 .control
 set num_threads=1
@@ -46,6 +47,7 @@ set filetype=binary
 tran 1p 75n 35n 5p
 linearize
 write conversion.raw v(rfp) v(rfn) v(ifp) v(ifn) i(vdd) v(xdut.lo_p) v(xdut.lo_n)
++ v(xdut.cm) v(xdut.xcore.xload.tail) v(xdut.xcore.xload.centre)
 .endc
 
 .end

@@ -90,6 +90,14 @@ def conversion(folder):
     emit("out_cm_v", measure.mean(time, common, WINDOW_START, WINDOW_STOP))
     emit("gate_drift_mv", gate_drift(time, plot, WINDOW_START, WINDOW_STOP) * 1e3)
 
+    # CMFB headroom: amplifier tail and centre-node current sources below vdd
+    volts = supply_volts()
+    emit("cmfb_tail_headroom_v", volts - measure.mean(time, raw.vector(plot, "v(xdut.xcore.xload.tail)"),
+                                                      WINDOW_START, WINDOW_STOP))
+    emit("centre_headroom_v", volts - measure.mean(time, raw.vector(plot, "v(xdut.xcore.xload.centre)"),
+                                                   WINDOW_START, WINDOW_STOP))
+    emit("cmfb_out_v", measure.mean(time, raw.vector(plot, "v(xdut.cm)"), WINDOW_START, WINDOW_STOP))
+
 
 def ac(folder):
     plot = load(folder, "ac.raw")

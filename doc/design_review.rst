@@ -61,13 +61,15 @@ severity, the fix, and the bench or row that covers it in this project.
      - serious
      - Fixed PMOS current into the centre node, trimmed by the CMFB
      - startup bench (output common mode settles at every corner), out_cm_v
-       printed by the conversion bench, row phase_margin_cmfb
+       and centre_headroom_v printed by the conversion bench, row
+       phase_margin_cmfb
    * - 8
      - CMFB amplifier without input range at 1.08 V
      - serious
      - Both inputs divided down to about 0.3 V by matched rppd dividers into a
        PMOS-input amplifier
-     - startup and stability benches at ss_cold
+     - startup and stability benches at ss_cold, cmfb_tail_headroom_v and
+       cmfb_out_v printed by the conversion bench
    * - 9
      - Quad undefined with the LO absent, crowbar current, charge step at LO
        start

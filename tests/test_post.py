@@ -36,7 +36,9 @@ def conversion_record(folder, if_amplitude=0.05, current=-5e-3, drift_p=0.0, dri
         "v(ifp)": 0.6 + output / 2, "v(ifn)": 0.6 - output / 2,
         "i(vdd)": np.full_like(time, current),
         "v(xdut.lo_p)": 0.8 + drift_p * ramp + 0.5 * np.sin(2 * math.pi * post.LO_HZ * time),
-        "v(xdut.lo_n)": 0.8 + drift_n * ramp - 0.5 * np.sin(2 * math.pi * post.LO_HZ * time)})
+        "v(xdut.lo_n)": 0.8 + drift_n * ramp - 0.5 * np.sin(2 * math.pi * post.LO_HZ * time),
+        "v(xdut.cm)": np.full_like(time, 0.5), "v(xdut.xcore.xload.tail)": np.full_like(time, 0.9),
+        "v(xdut.xcore.xload.centre)": np.full_like(time, 0.75)})
 
 
 def test_conversion_known_gain(tmp_path, capsys, monkeypatch):
@@ -48,6 +50,8 @@ def test_conversion_known_gain(tmp_path, capsys, monkeypatch):
     assert values["power_mw"][0] == pytest.approx(6.0, rel=1e-6)
     assert values["lo_leak_mv"][0] == pytest.approx(1.0, rel=1e-3)
     assert values["out_cm_v"][0] == pytest.approx(0.6, abs=1e-6)
+    assert values["cmfb_tail_headroom_v"][0] == pytest.approx(0.3, abs=1e-9)
+    assert values["centre_headroom_v"][0] == pytest.approx(0.45, abs=1e-9)
 
 
 def test_conversion_gain_ignores_output_sign(tmp_path, capsys, monkeypatch):
