@@ -6,6 +6,8 @@
 import sys
 from pathlib import Path
 
+from kit_symbols import BOTTOM, MOS_PINS, SYMBOLS, TOP
+
 XSCHEM = Path(__file__).resolve().parents[1]
 PORTS = ["y", "x", "xs", "z", "nbias", "pbias", "vdd", "vss"]
 RULE = "=" * 50
@@ -17,19 +19,7 @@ RULE = "=" * 50
 
 NMOS_PINS = ("D", "G", "S", "B")
 PMOS_PINS = ("S", "G", "D", "B")
-OFFSETS = {
-    "nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
-    "pmos": {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
-    "two": {"P": (0, -30), "M": (0, 30)},
-}
-SYMBOLS = {
-    "nmos": "sg13g2_pr/sg13_lv_nmos.sym",
-    "pmos": "sg13g2_pr/sg13_lv_pmos.sym",
-    "rppd": "sg13g2_pr/rppd.sym",
-    "rhigh": "sg13g2_pr/rhigh.sym",
-    "cmim": "sg13g2_pr/cap_cmim.sym",
-    "cpara": "sg13g2_pr/cap_cpara.sym",
-}
+OFFSETS = {**MOS_PINS, "two": {"P": TOP, "M": BOTTOM}}
 
 
 def mos(model, w, l, ng):

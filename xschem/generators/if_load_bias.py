@@ -6,23 +6,16 @@
 import sys
 from pathlib import Path
 
+from kit_symbols import BOTTOM, MOS_PINS, SYMBOLS, TOP
+
 XSCHEM = Path(__file__).resolve().parents[1]
 RULE = "=" * 50
 
 PINS = {
-    "nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
-    "pmos": {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
-    "rppd": {"P": (0, -30), "M": (0, 30)},
-    "cmim": {"c0": (0, -30), "c1": (0, 30)},
-    "cpara": {"c0": (0, -30), "c1": (0, 30)},
-}
-
-SYMBOLS = {
-    "nmos": "sg13g2_pr/sg13_lv_nmos.sym",
-    "pmos": "sg13g2_pr/sg13_lv_pmos.sym",
-    "rppd": "sg13g2_pr/rppd.sym",
-    "cmim": "sg13g2_pr/cap_cmim.sym",
-    "cpara": "sg13g2_pr/cap_cpara.sym",
+    **MOS_PINS,
+    "rppd": {"P": TOP, "M": BOTTOM},
+    "cmim": {"c0": TOP, "c1": BOTTOM},
+    "cpara": {"c0": TOP, "c1": BOTTOM},
 }
 
 

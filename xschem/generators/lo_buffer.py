@@ -5,21 +5,13 @@
 
 from pathlib import Path
 
-NMOS = 'sg13g2_pr/sg13_lv_nmos.sym'
-PMOS = 'sg13g2_pr/sg13_lv_pmos.sym'
-RPPD = 'sg13g2_pr/rppd.sym'
-RHIGH = 'sg13g2_pr/rhigh.sym'
-CMIM = 'sg13g2_pr/cap_cmim.sym'
-CPARA = 'sg13g2_pr/cap_cpara.sym'
+from kit_symbols import BOTTOM, MOS_PINS, SYMBOLS, TOP
 
-PINS = {
-    NMOS: [('D', 20, -30), ('G', -20, 0), ('S', 20, 30), ('B', 20, 0)],
-    PMOS: [('S', 20, -30), ('G', -20, 0), ('D', 20, 30), ('B', 20, 0)],
-    RPPD: [('P', 0, -30), ('M', 0, 30)],
-    RHIGH: [('P', 0, -30), ('M', 0, 30)],
-    CMIM: [('c0', 0, -30), ('c1', 0, 30)],
-    CPARA: [('c0', 0, -30), ('c1', 0, 30)],
-}
+NMOS, PMOS, RPPD, RHIGH, CMIM, CPARA = (SYMBOLS[kind] for kind in ("nmos", "pmos", "rppd", "rhigh", "cmim", "cpara"))
+
+PINS = {SYMBOLS[kind]: [(pin, x, y) for pin, (x, y) in MOS_PINS[kind].items()] for kind in MOS_PINS}
+PINS.update({RPPD: [('P', *TOP), ('M', *BOTTOM)], RHIGH: [('P', *TOP), ('M', *BOTTOM)],
+             CMIM: [('c0', *TOP), ('c1', *BOTTOM)], CPARA: [('c0', *TOP), ('c1', *BOTTOM)]})
 
 lines = []
 label_count = 0
