@@ -8,7 +8,7 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON     ?= python3
 CELLS      := lo_buffer switch_quad ccii if_load bias
 NETLISTS   := $(patsubst %,build/xschem/%.spice,$(CELLS))
-CONFIGS    := $(wildcard signoff/*.toml)
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAINCONFIG := signoff/blovey.toml
 
 .PHONY: all netlists schematics sim bench test check clean
