@@ -76,7 +76,7 @@ corner.
 2.6 Slow corners slew-limited
    At ss_cold_lowrc every stage output is a triangle and the drive node swings
    only 0.40 to 1.12 V, so the gates swing 0.66 V peak-to-peak and Ron is near
-   114 ohm (conversion bench, long run). Conversion gain at this corner is the
+   114 ohm (the conversion deck at ss_cold_lowrc, run to 100 ns outside CI). Conversion gain at this corner is the
    lowest of the four. Not fixed in this cut.
 
 3. IF load and bias
@@ -118,7 +118,7 @@ corner.
    every corner) and the output common mode needed 296 ns after the supply ramp
    at ff_hot (startup bench), against 300 ns. The amplifier tail was doubled to
    10 uA, the pole capacitance cut to 1.24 pF and the zero resistor raised to
-   about 6.6 kohm. The loop now crosses near 10 MHz with 69 degrees or more, and
+   about 6.8 kohm. The loop now crosses near 10 MHz with 69 degrees or more, and
    the start-up settling at ff_hot fell to 105 ns.
 
 4. Measurement

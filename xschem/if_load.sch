@@ -92,7 +92,7 @@ T {gate range inside amplifier swing} 110 230 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 0 380 0 0 {name=R12 w=1e-6 l=26e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 350 0 0 {name=l39 sig_type=std_logic lab=cm_centre}
 C {devices/lab_pin.sym} 0 410 0 0 {name=l40 sig_type=std_logic lab=comp}
-T {about 6.6 kohm, zero near the output pole} 110 370 0 0 0.25 0.25 {}
+T {about 6.8 kohm, zero near the output pole} 110 370 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=C1 model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 490 0 0 {name=l41 sig_type=std_logic lab=comp}
 C {devices/lab_pin.sym} 0 550 0 0 {name=l42 sig_type=std_logic lab=vss}

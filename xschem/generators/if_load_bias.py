@@ -247,7 +247,7 @@ IF_LOAD = dict(
     m4_w="8u", m4_l="1u", m4_note="gate range inside amplifier swing",
     c1_side="24e-6", c1_note="dominant pole, 0.86 pF",
     c2_side="16e-6", c2_note="0.38 pF, comp starts near 0.3 vdd",
-    r12_l="26e-6", r12_note="about 6.6 kohm, zero near the output pole",
+    r12_l="26e-6", r12_note="about 6.8 kohm, zero near the output pole",
     m5_w="4u", m5_note="10 uA tail, one pbias unit",
     pair_w="20u", pair_l="2u", pair_ng=4,
     load_w="2u", load_l="4u",
