@@ -11,7 +11,7 @@ NETLISTS   := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAINCONFIG := signoff/blovey.toml
 
-.PHONY: all netlists schematics sim bench test check clean
+.PHONY: all netlists setup sim bench test check crossings twotone-levels clean
 
 all: netlists
 
@@ -42,7 +42,11 @@ CORNER ?= tt
 bench: netlists
 	signoff sim $(MAINCONFIG) $(BENCH) --corner $(CORNER)
 
-test:
+# Python packages that the measurement code and its tests import
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy
+
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 check: netlists test
@@ -53,16 +57,33 @@ check: netlists test
 	done; \
 	exit $$status
 
+# -----------------------------------------------------------------------------
+# Recorded sweeps, outside CI
+# -----------------------------------------------------------------------------
+
+# each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS := ss_cold_high ss_hot_low ff_hot_low ff_hot_low_wcs ff_cold_high \
+             sf_hot_low fs_hot_low sf_cold_high fs_cold_high
+CROSSING_BENCHES := ac stability conversion startup
+crossings: netlists
+	@mkdir -p build
+	@( status=0; \
+	  for corner in $(CROSSINGS); do \
+	      for bench in $(CROSSING_BENCHES); do \
+	          signoff sim crossings/crossings.toml $$bench --corner $$corner || status=1; \
+	      done; \
+	  done; exit $$status ) 2>&1 | tee build/crossings.log; \
+	exit $${PIPESTATUS[0]}
+
+# whole-mixer two-tone run at three tone levels and every locked corner
+LOCKED_CORNERS := tt ss_cold ss_cold_lowrc ff_hot
+twotone-levels: netlists
+	@mkdir -p build
+	@( status=0; \
+	  for corner in $(LOCKED_CORNERS); do \
+	      signoff sim $(MAINCONFIG) twotone --corner $$corner --at rf_dbm=-30,-25,-20 || status=1; \
+	  done; exit $$status ) 2>&1 | tee build/twotone_levels.log; \
+	exit $${PIPESTATUS[0]}
+
 clean:
 	rm -rf build
-
-# -----------------------------------------------------------------------------
-# Generated schematics
-# -----------------------------------------------------------------------------
-# ccii, if_load, bias and lo_buffer are typed out by scripts so that every
-# label lands on its pin; switch_quad is hand-written.
-
-schematics:
-	$(PYTHON) xschem/generators/ccii.py
-	$(PYTHON) xschem/generators/if_load_bias.py
-	$(PYTHON) xschem/generators/lo_buffer.py

@@ -21,13 +21,18 @@ vlon  losn 0 pwl(0 0 12.5p -0.35 78.409p -0.35 103.409p  0.35 169.318p  0.35 181
 rlop  losp lop 50
 rlon  losn lon 50
 
+* self-biased nodes: quasi-floating gates, y and the bias lines, gate bias
 .save v(ifp) v(ifn) v(xdut.x_p) v(xdut.x_n) v(xdut.lo_p) v(xdut.lo_n) i(vdd)
++ v(xdut.xcore.xcp.pg) v(xdut.xcore.xcn.pg) v(xdut.xcore.y) v(xdut.xcore.nbias)
++ v(xdut.pbias) v(xdut.xlo.gate_bias)
 
 .control
 set num_threads=1
 set filetype=binary
 tran 10p 900n 0 5p
 write startup.raw v(ifp) v(ifn) v(xdut.x_p) v(xdut.x_n) v(xdut.lo_p) v(xdut.lo_n) i(vdd)
++ v(xdut.xcore.xcp.pg) v(xdut.xcore.xcn.pg) v(xdut.xcore.y) v(xdut.xcore.nbias)
++ v(xdut.pbias) v(xdut.xlo.gate_bias)
 .endc
 
 .end

@@ -28,6 +28,14 @@ WINDOW_STOP = 75e-9
 OFFSET_START = 35e-9
 OFFSET_STOP = 45e-9
 
+# two-tone window: 35 ns settling, then 880 LO periods
+TWOTONE_START = 35e-9
+TWOTONE_STOP = 195e-9
+RF_TONES = (5.525e9, 5.53125e9)
+IF_TONES = (25e6, 31.25e6)
+IM3_TONES = (18.75e6, 37.5e6)
+SOURCE_OHMS = 100.0
+
 # noise sources and the output side of the estimate: the IF load and the Z
 # copies (M8 and M9 of each ccii)
 SOURCE_RESISTORS = {"rsrcp", "rsrcn"}
@@ -39,6 +47,12 @@ RAMP_END = 100e-9
 LO_START = 500e-9
 RUN_END = 900e-9
 SETTLE_BAND = 0.010
+
+# nodes held by a loop, then the self-biased ones
+SETTLE_NODES = {"x_p": "v(xdut.x_p)", "x_n": "v(xdut.x_n)",
+                "gate ccii_p": "v(xdut.xcore.xcp.pg)", "gate ccii_n": "v(xdut.xcore.xcn.pg)",
+                "y": "v(xdut.xcore.y)", "nbias": "v(xdut.xcore.nbias)", "pbias": "v(xdut.pbias)",
+                "gate bias": "v(xdut.xlo.gate_bias)"}
 
 
 def emit(name, value):
@@ -97,6 +111,37 @@ def conversion(folder):
     emit("centre_headroom_v", volts - measure.mean(time, raw.vector(plot, "v(xdut.xcore.xload.centre)"),
                                                    WINDOW_START, WINDOW_STOP))
     emit("cmfb_out_v", measure.mean(time, raw.vector(plot, "v(xdut.cm)"), WINDOW_START, WINDOW_STOP))
+
+
+def twotone(folder):
+    plot = load(folder, "twotone.raw")
+    time = raw.vector(plot, "time").real
+
+    def tones(first, second, frequencies):
+        values = raw.vector(plot, first) - raw.vector(plot, second)
+        return [measure.tone_amplitude(time, values, frequency, TWOTONE_START, TWOTONE_STOP)
+                for frequency in frequencies]
+
+    emf = tones("v(rfsp)", "v(rfsn)", RF_TONES)
+    port = tones("v(rfp)", "v(rfn)", RF_TONES)
+    fundamental = tones("v(ifp)", "v(ifn)", IF_TONES)
+    im3 = tones("v(ifp)", "v(ifn)", IM3_TONES)
+    if min(emf) <= 0 or min(port) <= 0 or min(fundamental) <= 0:
+        raise MeasureError("a tone is missing from the record")
+
+    # a product 160 dB under the tones is arithmetic noise, not a measurement
+    if min(im3) < 1e-8 * max(fundamental):
+        raise MeasureError("a third-order product is not resolved in the record")
+
+    # available power of each tone from the source EMF
+    available_dbm = 10 * math.log10(np.mean(emf) ** 2 / (8 * SOURCE_OHMS) / 1e-3)
+    fundamental_mean = float(np.mean(fundamental))
+    emit("tone_dbm", available_dbm)
+    emit("iip3_dbm", available_dbm + 10 * math.log10(fundamental_mean / float(np.mean(im3))))
+    emit("iip3_lower_dbm", available_dbm + 10 * math.log10(fundamental_mean / im3[0]))
+    emit("iip3_upper_dbm", available_dbm + 10 * math.log10(fundamental_mean / im3[1]))
+    emit("im3_dbc", 20 * math.log10(float(np.mean(im3)) / fundamental_mean))
+    emit("cg_db", 20 * math.log10(fundamental_mean / float(np.mean(port))))
 
 
 def ac(folder):
@@ -161,36 +206,40 @@ def startup(folder):
     def resampled(name):
         return np.interp(uniform, time, raw.vector(plot, name).real)
 
-    nodes = {"common mode": (resampled("v(ifp)") + resampled("v(ifn)")) / 2,
-             "x_p": resampled("v(xdut.x_p)"), "x_n": resampled("v(xdut.x_n)")}
+    nodes = {"common mode": (resampled("v(ifp)") + resampled("v(ifn)")) / 2}
+    nodes.update((label, resampled(net)) for label, net in SETTLE_NODES.items())
     idle_settle, lo_settle, end_drift = 0.0, 0.0, 0.0
+    slowest = ("", -1.0)
     for label, values in nodes.items():
         # LO absent: settled against the last 40 ns before the LO starts
         idle = uniform < LO_START
         final = measure.mean(uniform, values, LO_START - 40e-9, LO_START)
-        idle_settle = max(idle_settle, measure.settling_time(uniform[idle], values[idle], RAMP_END, final,
-                                                             SETTLE_BAND))
+        node_settle = measure.settling_time(uniform[idle], values[idle], RAMP_END, final, SETTLE_BAND)
+        idle_settle = max(idle_settle, node_settle)
         # LO running: LO-period means against their last 40 ns
         means = measure.period_means(uniform, values, LO_PERIOD, LO_START, RUN_END)
         ends = LO_START + LO_PERIOD * np.arange(1, len(means) + 1)
         last = ends > RUN_END - 40e-9
         final = means[last].mean()
-        lo_settle = max(lo_settle, measure.settling_time(np.concatenate(([LO_START], ends)),
-                                                         np.concatenate(([means[0]], means)), LO_START,
-                                                         final, SETTLE_BAND))
+        node_lo = measure.settling_time(np.concatenate(([LO_START], ends)), np.concatenate(([means[0]], means)),
+                                        LO_START, final, SETTLE_BAND)
+        lo_settle = max(lo_settle, node_lo)
+        if max(node_settle, node_lo) > slowest[1]:
+            slowest = (label, max(node_settle, node_lo))
         halves = np.array_split(means[last], 2)
         end_drift = max(end_drift, abs(halves[1].mean() - halves[0].mean()))
     emit("settle_ns", max(idle_settle, lo_settle) * 1e9)
     emit("idle_settle_ns", idle_settle * 1e9)
     emit("lo_settle_ns", lo_settle * 1e9)
     emit("end_drift_mv", end_drift * 1e3)
+    print(f"startup: slowest node is {slowest[0]}", file=sys.stderr)
     gates = np.maximum(raw.vector(plot, "v(xdut.lo_p)").real, raw.vector(plot, "v(xdut.lo_n)").real)
     emit("gate_peak_v", float(gates.max()))
     emit("idle_ma", -measure.mean(uniform, resampled("i(vdd)"), LO_START - 40e-9, LO_START) * 1e3)
     emit("out_cm_v", float(nodes["common mode"][uniform > RUN_END - 40e-9].mean()))
 
 
-BENCHES = {"conversion": conversion, "ac": ac, "stability": stability, "offset": offset,
+BENCHES = {"conversion": conversion, "twotone": twotone, "ac": ac, "stability": stability, "offset": offset,
            "noise": noise, "startup": startup}
 
 

@@ -97,6 +97,62 @@ def test_garbled_record_fails(tmp_path, monkeypatch):
 
 
 # -----------------------------------------------------------------------------
+# Two-tone
+# -----------------------------------------------------------------------------
+
+def twotone_record(folder, emf=0.0503, fundamental=0.1, lower=1e-4, upper=1e-4, sign=1):
+    time = post.TWOTONE_START + np.arange(0, 160001) * STEP
+
+    def sines(amplitude, frequencies):
+        return sum(amplitude * np.sin(2 * math.pi * frequency * time + 0.3) for frequency in frequencies)
+
+    source = sines(emf, post.RF_TONES)
+    output = sign * (sines(fundamental, post.IF_TONES) + lower * np.sin(2 * math.pi * post.IM3_TONES[0] * time)
+                     + upper * np.sin(2 * math.pi * post.IM3_TONES[1] * time + 1.0))
+    write(folder / "twotone.raw", "Transient Analysis (linearized)", {
+        "time": time, "v(rfsp)": source / 2, "v(rfsn)": -source / 2, "v(rfp)": source / 4, "v(rfn)": -source / 4,
+        "v(ifp)": 0.6 + output / 2, "v(ifn)": 0.6 - output / 2})
+
+
+def test_twotone_known_intercept(tmp_path, capsys):
+    twotone_record(tmp_path)
+    assert post.main(["twotone", "--dir", str(tmp_path)]) == 0
+    values = figures(capsys)
+    tone = 10 * math.log10(0.0503 ** 2 / 800 / 1e-3)
+    assert values["tone_dbm"][0] == pytest.approx(tone, abs=1e-3)
+    assert tone == pytest.approx(-25, abs=0.01)
+    assert values["iip3_dbm"][0] == pytest.approx(tone + 30, abs=1e-3)
+    assert values["im3_dbc"][0] == pytest.approx(-60, abs=1e-3)
+    assert values["cg_db"][0] == pytest.approx(20 * math.log10(0.1 / (0.0503 / 2)), abs=1e-3)
+
+
+def test_twotone_products_in_both_orders(tmp_path, capsys):
+    results = []
+    for lower, upper in ((1e-4, 4e-4), (4e-4, 1e-4)):
+        twotone_record(tmp_path, lower=lower, upper=upper, sign=-1)
+        assert post.main(["twotone", "--dir", str(tmp_path)]) == 0
+        results.append(figures(capsys))
+    tone = results[0]["tone_dbm"][0]
+    assert results[0]["iip3_lower_dbm"][0] == pytest.approx(tone + 30, abs=1e-3)
+    assert results[0]["iip3_upper_dbm"][0] == pytest.approx(tone + 30 - 10 * math.log10(4), abs=1e-3)
+    assert results[1]["iip3_lower_dbm"][0] == pytest.approx(results[0]["iip3_upper_dbm"][0], abs=1e-6)
+    assert results[1]["iip3_upper_dbm"][0] == pytest.approx(results[0]["iip3_lower_dbm"][0], abs=1e-6)
+    assert results[0]["iip3_dbm"][0] == pytest.approx(tone + 10 * math.log10(0.1 / 2.5e-4), abs=1e-3)
+
+
+def test_twotone_missing_product_fails(tmp_path):
+    twotone_record(tmp_path, upper=0.0, lower=0.0)
+    assert post.main(["twotone", "--dir", str(tmp_path)]) == 1
+
+
+def test_twotone_short_record_fails(tmp_path):
+    twotone_record(tmp_path)
+    path = tmp_path / "twotone.raw"
+    path.write_bytes(path.read_bytes()[:20000])
+    assert post.main(["twotone", "--dir", str(tmp_path)]) == 1
+
+
+# -----------------------------------------------------------------------------
 # AC and stability
 # -----------------------------------------------------------------------------
 
@@ -151,7 +207,7 @@ def test_stability_missing_run_fails(tmp_path):
 # Startup
 # -----------------------------------------------------------------------------
 
-def startup_record(folder, tau_p, tau_n, shift=0.06):
+def startup_record(folder, tau_p, tau_n, shift=0.06, gate_tau=0.0, drop=None):
     time = np.arange(0, 900001) * 1e-12
     after = np.maximum(time - post.LO_START, 0)
     ripple = 0.02 * np.sin(2 * math.pi * post.LO_HZ * time) * (time > post.LO_START)
@@ -159,10 +215,16 @@ def startup_record(folder, tau_p, tau_n, shift=0.06):
     idle = np.exp(-np.maximum(time - post.RAMP_END, 0) / 10e-9)
     x_p = 0.25 * ramp + 0.05 * idle * (time > post.RAMP_END) + shift * (1 - np.exp(-after / tau_p)) + ripple
     x_n = 0.25 * ramp + 0.05 * idle * (time > post.RAMP_END) + shift * (1 - np.exp(-after / tau_n)) + ripple
-    write(folder / "startup.raw", "Transient Analysis", {
+    vectors = {
         "time": time, "v(ifp)": 0.6 * ramp, "v(ifn)": 0.6 * ramp, "v(xdut.x_p)": x_p, "v(xdut.x_n)": x_n,
         "v(xdut.lo_p)": 0.8 * ramp, "v(xdut.lo_n)": 0.8 * ramp + 0.3 * (time > post.LO_START),
-        "i(vdd)": -1e-3 * ramp})
+        "i(vdd)": -1e-3 * ramp, "v(xdut.xcore.xcp.pg)": 0.7 * ramp,
+        "v(xdut.xcore.xcn.pg)": 0.7 * ramp - 0.05 * np.exp(-np.maximum(time - post.RAMP_END, 0) / gate_tau)
+        * (time > post.RAMP_END) if gate_tau else 0.7 * ramp,
+        "v(xdut.xcore.y)": 0.25 * ramp, "v(xdut.xcore.nbias)": 0.5 * ramp, "v(xdut.pbias)": 0.7 * ramp,
+        "v(xdut.xlo.gate_bias)": 0.6 * ramp}
+    vectors.pop(drop, None)
+    write(folder / "startup.raw", "Transient Analysis", vectors)
 
 
 def test_startup_worst_node_in_both_orders(tmp_path, capsys):
@@ -178,6 +240,19 @@ def test_startup_worst_node_in_both_orders(tmp_path, capsys):
         assert values["gate_peak_v"][0] == pytest.approx(1.1, abs=1e-6)
         assert values["idle_ma"][0] == pytest.approx(1.0, rel=1e-6)
         assert values["end_drift_mv"][0] < 0.01
+
+
+def test_startup_slow_floating_gate_is_seen(tmp_path, capsys):
+    startup_record(tmp_path, 5e-9, 5e-9, gate_tau=40e-9)
+    assert post.main(["startup", "--dir", str(tmp_path)]) == 0
+    values = figures(capsys)
+    assert values["idle_settle_ns"][0] == pytest.approx(40 * math.log(0.05 / 0.010), abs=0.5)
+    assert values["settle_ns"][0] == pytest.approx(values["idle_settle_ns"][0], abs=1e-9)
+
+
+def test_startup_without_floating_gate_fails(tmp_path):
+    startup_record(tmp_path, 5e-9, 5e-9, drop="v(xdut.xcore.xcn.pg)")
+    assert post.main(["startup", "--dir", str(tmp_path)]) == 1
 
 
 def test_startup_slow_drift_is_seen(tmp_path, capsys):

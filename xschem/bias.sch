@@ -7,7 +7,6 @@ E {}
 T {==================================================} 0 -760 0 0 0.4 0.4 {}
 T {bias.sch    reference mirrors, bias lines and Y node} 0 -730 0 0 0.4 0.4 {}
 T {==================================================} 0 -700 0 0 0.4 0.4 {}
-T {typed out by xschem/generators/if_load_bias.py} 0 -670 0 0 0.25 0.25 {}
 T {ports} -520 -640 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -500 -600 0 0 {name=p1 lab=iref}
 C {devices/iopin.sym} -500 -570 0 0 {name=p2 lab=y}

@@ -6,7 +6,6 @@ S {}
 E {}
 T {==================================================} 0 -760 0 0 0.4 0.4 {}
 T {ccii.sch    CCII+ current conveyor for the IF path} 0 -730 0 0 0.4 0.4 {}
-T {typed out by xschem/generators/ccii.py} 0 -670 0 0 0.25 0.25 {}
 T {==================================================} 0 -700 0 0 0.4 0.4 {}
 T {ports} -360 -640 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -340 -600 0 0 {name=p1 lab=y}

@@ -7,7 +7,6 @@ E {}
 T {==================================================} 0 -1160 0 0 0.4 0.4 {}
 T {lo_buffer.sch    inverter-chain LO driver for the quad gates} 0 -1130 0 0 0.4 0.4 {}
 T {==================================================} 0 -1100 0 0 0.4 0.4 {}
-T {typed out by xschem/generators/lo_buffer.py} 0 -1070 0 0 0.3 0.3 {}
 T {ports} -360 -1040 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -340 -1000 0 0 {name=p1 lab=lop}
 C {devices/iopin.sym} -340 -970 0 0 {name=p2 lab=lon}

@@ -77,7 +77,7 @@ The table below lists where each part lives.
 
 | path | content |
 |---|---|
-| `xschem/` | leaf schematics and symbols; ccii, if_load, bias and lo_buffer are typed out by the scripts in `xschem/generators/`, switch_quad is hand-written |
+| `xschem/` | leaf schematics and symbols, the sources of every leaf cell |
 | `netlist/blovey.spice` | top level, hand-written: RF coupling, the leaves, the loop joins and estimated wire loads |
 | `benches/` | ngspice decks: conversion, ac, stability, offset, noise, startup |
 | `blovey/` | Python post-processing: raw-file reader, DFT tone amplitude, power, bandwidth, impedance, loop gain and phase margin, settling, noise figure |
