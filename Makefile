@@ -10,8 +10,11 @@ CELLS      := lo_buffer switch_quad ccii if_load bias
 NETLISTS   := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAINCONFIG := signoff/blovey.toml
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN      := switch_quad
+LAYOUTS    := $(patsubst %,build/layout/%.gds,$(DRAWN))
 
-.PHONY: all netlists setup sim bench test check crossings twotone-levels clean
+.PHONY: all netlists layout setup sim bench test check crossings twotone-levels clean
 
 all: netlists
 
@@ -27,6 +30,20 @@ build/xschem/%.spice: xschem/%.sch
 	    --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* has missing symbols"; rm -f $@; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Drawn cells from their Magic scripts
+# -----------------------------------------------------------------------------
+
+layout: $(LAYOUTS)
+
+# Magic exits with status 0 even when the script stops on an error. The GDS
+# is written last, so a missing file is the failure.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1
+	@test -s $@ || { echo "layout of $* not written, see build/layout/$*.log"; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Simulation and tests
@@ -49,7 +66,7 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-check: netlists test
+check: netlists layout test
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
