@@ -14,7 +14,7 @@ MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN      := switch_quad
 LAYOUTS    := $(patsubst %,build/layout/%.gds,$(DRAWN))
 
-.PHONY: all netlists layout setup sim bench test check crossings twotone-levels clean
+.PHONY: all netlists layout kit-rules setup sim bench test check crossings twotone-levels clean
 
 all: netlists
 
@@ -45,6 +45,10 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1
 	@test -s $@ || { echo "layout of $* not written, see build/layout/$*.log"; exit 1; }
 
+# latch-up tie distance and wide-line spacing on every drawn cell
+kit-rules: $(LAYOUTS)
+	$(PYTHON) -m blovey.kit_rules $(LAYOUTS)
+
 # -----------------------------------------------------------------------------
 # Simulation and tests
 # -----------------------------------------------------------------------------
@@ -61,12 +65,12 @@ bench: netlists
 
 # Python packages that the measurement code and its tests import
 setup:
-	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy klayout
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-check: netlists layout test
+check: netlists layout test kit-rules
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
