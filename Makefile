@@ -54,13 +54,13 @@ kit-rules: $(LAYOUTS)
 # -----------------------------------------------------------------------------
 
 # main job: the conversion bench at the typical corner
-sim: netlists
+sim: netlists layout
 	signoff sim $(MAINCONFIG) conversion --corner tt
 
 # one bench at one corner while designing: make bench BENCH=ac CORNER=ss_cold
 BENCH  ?= conversion
 CORNER ?= tt
-bench: netlists
+bench: netlists layout
 	signoff sim $(MAINCONFIG) $(BENCH) --corner $(CORNER)
 
 # Python packages that the measurement code and its tests import
@@ -83,27 +83,19 @@ check: netlists layout test kit-rules
 # -----------------------------------------------------------------------------
 
 # each block's shortest bench at the crossings of the specification's ranges
-CROSSINGS := ss_cold_high ss_hot_low ff_hot_low ff_hot_low_wcs ff_cold_high \
-             sf_hot_low fs_hot_low sf_cold_high fs_cold_high
-CROSSING_BENCHES := ac stability conversion startup
-crossings: netlists
+CROSSINGS := ss_cold_high,ss_hot_low,ff_hot_low,ff_hot_low_wcs,ff_cold_high,sf_hot_low,fs_hot_low,sf_cold_high,fs_cold_high
+JOBS      ?= 4
+crossings: netlists layout
 	@mkdir -p build
-	@( status=0; \
-	  for corner in $(CROSSINGS); do \
-	      for bench in $(CROSSING_BENCHES); do \
-	          signoff sim crossings/crossings.toml $$bench --corner $$corner || status=1; \
-	      done; \
-	  done; exit $$status ) 2>&1 | tee build/crossings.log; \
+	signoff sim crossings/crossings.toml ac stability conversion startup --corner $(CROSSINGS) \
+	    -j $(JOBS) --out build/signoff/crossings 2>&1 | tee build/crossings.log; \
 	exit $${PIPESTATUS[0]}
 
 # whole-mixer two-tone run at three tone levels and every locked corner
-LOCKED_CORNERS := tt ss_cold ss_cold_lowrc ff_hot
-twotone-levels: netlists
+twotone-levels: netlists layout
 	@mkdir -p build
-	@( status=0; \
-	  for corner in $(LOCKED_CORNERS); do \
-	      signoff sim $(MAINCONFIG) twotone --corner $$corner --at rf_dbm=-30,-25,-20 || status=1; \
-	  done; exit $$status ) 2>&1 | tee build/twotone_levels.log; \
+	signoff sim $(MAINCONFIG) twotone --corner tt,ss_cold,ss_cold_lowrc,ff_hot --at rf_dbm=-30,-25,-20 \
+	    -j $(JOBS) --out build/signoff/twotone_levels 2>&1 | tee build/twotone_levels.log; \
 	exit $${PIPESTATUS[0]}
 
 clean:
