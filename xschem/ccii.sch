@@ -103,22 +103,3 @@ C {sg13g2_pr/rppd.sym} 2100 -410 0 0 {name=R2 w=2e-6 l=6e-6 model=rppd body=vss 
 C {devices/lab_pin.sym} 2100 -440 0 0 {name=l51 sig_type=std_logic lab=cm}
 C {devices/lab_pin.sym} 2100 -380 0 1 {name=l52 sig_type=std_logic lab=x}
 T {800 ohm, LHP zero near crossover} 2160 -430 0 0 0.25 0.25 {}
-T {wire loads} 2500 -640 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 2600 -560 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2600 -590 0 0 {name=l53 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 2600 -530 0 0 {name=l54 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2720 -560 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2720 -590 0 0 {name=l55 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 2720 -530 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2840 -560 0 0 {name=C12 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2840 -590 0 0 {name=l57 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 2840 -530 0 0 {name=l58 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2600 -410 0 0 {name=C13 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2600 -440 0 0 {name=l59 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 2600 -380 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2720 -410 0 0 {name=C14 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2720 -440 0 0 {name=l61 sig_type=std_logic lab=pq}
-C {devices/lab_pin.sym} 2720 -380 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2840 -410 0 0 {name=C15 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2840 -440 0 0 {name=l63 sig_type=std_logic lab=cm}
-C {devices/lab_pin.sym} 2840 -380 0 0 {name=l64 sig_type=std_logic lab=vss}
