@@ -38,12 +38,14 @@ build/xschem/%.spice: xschem/%.sch
 layout: $(LAYOUTS)
 
 # Magic exits with status 0 even when the script stops on an error. The GDS
-# is written last, so a missing file is the failure.
-build/layout/%.gds: layout/%.tcl
+# is written last, so a missing file is the failure. Magic also leaves
+# EXTBlock and nSD off its rppd and rhigh cells, which are added afterwards.
+build/layout/%.gds: layout/%.tcl blovey/resistor_marks.py
 	@mkdir -p build/layout
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1
 	@test -s $@ || { echo "layout of $* not written, see build/layout/$*.log"; exit 1; }
+	$(PYTHON) -m blovey.resistor_marks $@ || { rm -f $@; exit 1; }
 
 # latch-up tie distance and wide-line spacing on every drawn cell
 kit-rules: $(LAYOUTS)
