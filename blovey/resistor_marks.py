@@ -19,6 +19,10 @@ NSD      = (7, 0)
 # grows nSD by the same amount on rhigh.
 MARGIN_UM = 0.18
 
+# Bodies of one generated array lie 0.48 um apart, which leaves their marks
+# closer than EXTB.b allows, so gaps under that space are filled.
+EXTB_SPACE_UM = 0.31
+
 # Magic's cell names for the generated resistors, and the marks each needs
 MARKS = {"rppd": (EXTBLOCK,), "rhigh": (EXTBLOCK, NSD)}
 CELL_NAME = re.compile(r"^(rppd|rhigh)(_[A-Z0-9]+)?$")
@@ -42,7 +46,8 @@ def mark_cell(layout, cell, kind):
     if marker.is_empty() or body.is_empty():
         raise MarkError(f"resistor cell {cell.name} has no PolyRes body")
     margin = int(round(MARGIN_UM / layout.dbu))
-    mark = body.sized(margin).merged()
+    half_space = int(round(EXTB_SPACE_UM / 2 / layout.dbu))
+    mark = body.sized(margin).merged().sized(half_space).sized(-half_space).merged()
     for layer in MARKS[kind]:
         index = layout.layer(*layer)
         existing = db.Region(cell.shapes(index))

@@ -68,6 +68,20 @@ def test_rppd_gets_extblock_and_no_nsd(tmp_path):
     assert boxes(path, "rppd_X1", NSD) == []
 
 
+def test_array_bodies_share_one_mark(tmp_path):
+    second = [(layer, (x1 + 0.98, y1, x2 + 0.98, y2)) for layer, (x1, y1, x2, y2) in resistor(3)]
+    path = write_gds(tmp_path, {"rppd_N3": resistor(3) + second})
+    resistor_marks.add_marks(path)
+    assert boxes(path, "rppd_N3", EXTBLOCK) == [db.DBox(-0.18, -0.61, 1.66, 3.61)]
+
+
+def test_distant_bodies_keep_their_own_marks(tmp_path):
+    second = [(layer, (x1 + 2.0, y1, x2 + 2.0, y2)) for layer, (x1, y1, x2, y2) in resistor(3)]
+    path = write_gds(tmp_path, {"rppd_N2": resistor(3) + second})
+    resistor_marks.add_marks(path)
+    assert len(boxes(path, "rppd_N2", EXTBLOCK)) == 2
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_each_resistor_is_marked_alone(tmp_path, order):
     cells = list({"rppd_A": resistor(2), "rhigh_B": resistor(7), "sg13_lv_nmos_C": resistor(3)}.items())[::order]
