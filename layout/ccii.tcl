@@ -14,23 +14,26 @@ set devices {
     M1    128   1     16
     M2    160   0.3   16
     M3    160   0.3   16
-    M4    16    1     2
-    M5    16    1     2
-    M6    24    0.3   6
+    M4    24    0.5   4
+    M5    24    0.5   4
+    M6    40    0.3   8
     M7    50    0.3   10
-    M8    60    0.3   15
+    M8    100   0.3   20
     M9    125   0.3   25
-    M10   5     0.3   1
+    M10   5.25  0.3   1
     M11   4     1     1
 }
 
 # capacitor sides in um, each drawn as four units of half the side
-set capacitor_side(C1) 32
-set capacitor_side(C2) 31.5
+set capacitor_side(C1) 30
+set capacitor_side(C2) 24
 
-# resistor width and length in um
-set resistor(R1) {0.5 75}
-set resistor(R2) {2   6}
+# resistor width and total length in um
+set resistor(R1) {1 120}
+set resistor(R2) {2 10}
+
+# R1 is drawn as equal straight segments in series, which LVS merges
+set segments(R1) 3
 
 # Drain stripe order of the arrays with end dummies, one letter a stripe and
 # two fingers a stripe: A is M2 and B is M3, x is the X device and z its Z
@@ -38,9 +41,9 @@ set resistor(R2) {2   6}
 # drives one finger and the end dummy beside it. The mirror has no dummies,
 # and its order lists every stripe: a is M4, b is M5 and S a source.
 set order(pair)   ABBAABBAABBAABBA
-set order(nmos)   zxzzzxzzxzz
+set order(nmos)   zxzzzxzzxzzzxz
 set order(pmos)   zxzzxzzzxzzzxzzzxz
-set order(mirror) aSbSa
+set order(mirror) aSbSaSbSa
 
 foreach {name width length fingers} $devices {
     set finger_width($name) [expr {double($width) / $fingers}]
@@ -228,17 +231,26 @@ proc ring_tap {x low high} {
     rect via2 [expr {$x - 0.1}] [expr {$low + 0.06}] [expr {$x + 0.1}] [expr {$high - 0.06}]
 }
 
-# Metal3 strap over the top gate pads of an array drawn without gate bars
+# Metal3 strap over the top gate pads of an array drawn without gate bars.
+# The generator's Metal2 gate pad is 0.29 um tall and 0.22 um narrower than
+# the gate, which misses the M2.d area below about 0.72 um of gate. Such pads
+# get a Metal2 stub inward between the stripes, away from the next row.
 proc gate_strap {key} {
     global edge_left edge_right edge_bottom array_finger_width array_gate_length array_fingers
     set low  [expr {$edge_bottom($key) + $array_finger_width($key) + 0.665}]
     set high [expr {$edge_bottom($key) + $array_finger_width($key) + 0.955}]
     rect metal3 [expr {$edge_left($key) + 0.3}] [expr {$low - 0.02}] \
         [expr {$edge_right($key) - 0.3}] [expr {$high + 0.02}]
-    set reach [expr {$array_gate_length($key) / 2.0 - 0.2}]
+    set reach [expr {max($array_gate_length($key) / 2.0 - 0.2, 0.1)}]
+    set small [expr {($array_gate_length($key) - 0.22) * 0.29 < 0.144}]
     for {set finger 0} {$finger < $array_fingers($key)} {incr finger} {
         set x [gate_x $key $finger]
         rect via2 [expr {$x - $reach}] $low [expr {$x + $reach}] $high
+        if {$small} {
+            rect metal2 [expr {$x - 0.1}] [expr {$low - 0.5}] [expr {$x + 0.1}] $high
+            rect metal2 [expr {$x - 0.1}] [expr {$edge_bottom($key) + 0.225}] \
+                [expr {$x + 0.1}] [expr {$edge_bottom($key) + 1.015}]
+        }
     }
     return [list [expr {$low - 0.02}] [expr {$high + 0.02}]]
 }
@@ -273,11 +285,12 @@ load ccii
 # -----------------------------------------------------------------------------
 # Floorplan
 # -----------------------------------------------------------------------------
-# R1 runs along the bottom edge with C1 on the left and C2 on the right of
-# the transistor column. Rows from the bottom: PMOS X and Z devices with M10,
-# the NMOS mirror beside the NMOS X and Z devices and M11, the input pair in
-# its own well, and the tail. NWell keeps 1.8 um from a well of another net
-# and 0.31 um from the NMOS rings.
+# R1 runs along the bottom edge under C1, with C1 on the left and C2 on the
+# right of the transistor column. Rows from the bottom: PMOS X and Z devices
+# with M10, the NMOS mirror beside the NMOS X and Z devices and M11, the input
+# pair in its own well, and the tail. NWell keeps 1.8 um from a well of
+# another net and 0.31 um from the NMOS rings. M10 and M11 have their own
+# rings, because rings of unequal height that abut break CntB.
 
 # gaps between outlines in um, with the straps that run in them
 set gap(pmos_nmos) 1.11
@@ -290,13 +303,37 @@ foreach key {C1 C2} {
     set unit_side($key) [expr {$capacitor_side($key) / 2.0}]
     set unit($key)      [expr {$unit_side($key) + 1.2}]
 }
+
+# R1 segments from the generator, one above the other with 0.48 um between
+lassign $resistor(R1) r1_width r1_length
+set r1_segment  [expr {double($r1_length) / $segments(R1)}]
+set r1_pitch    [expr {$r1_width + 0.48}]
+set r1_ring_top [expr {1.58 + $segments(R1) * $r1_pitch - 0.48}]
+
+set pmos_fingers   [expr {$finger_count(M7) + $finger_count(M9) + 2}]
+set nmos_fingers   [expr {$finger_count(M6) + $finger_count(M8) + 2}]
+set pair_fingers   [expr {$finger_count(M2) + $finger_count(M3) + 2}]
+set mirror_fingers [expr {[string length $order(mirror)] - 1}]
+
+set pmos_span [expr {[outline_width $pmos_fingers $gate_length(M7)] + $gap(rings) \
+                     + [outline_width $finger_count(M10) $gate_length(M10)]}]
+set nmos_span [expr {[outline_width $mirror_fingers $gate_length(M4)] + $gap(rings) \
+                     + [outline_width $nmos_fingers $gate_length(M6)] + $gap(rings) \
+                     + [outline_width $finger_count(M11) $gate_length(M11)]}]
+
 set column_left [expr {2 * $unit(C1) + $gap(caps)}]
-set row_pmos    3.4
+set centre      [expr {$column_left + max($pmos_span, $nmos_span) / 2.0}]
+set row_pmos    [expr {$r1_ring_top + 1.32}]
 set row_nmos    [expr {$row_pmos + [outline_height $finger_width(M7)] + $gap(pmos_nmos)}]
 set mirror_top  [expr {$row_nmos + [outline_height $finger_width(M4)]}]
 set row_pair    [expr {$mirror_top + $gap(nmos_pair)}]
 set row_tail    [expr {$row_pair + [outline_height $finger_width(M2)] + $gap(pair_tail)}]
-set caps_bottom(C1) 4.0
+set caps_bottom(C1) [expr {$r1_ring_top + 1.92}]
+
+# n1 line between the NMOS row and the pair
+set n1_low  [expr {$mirror_top + 0.11}]
+set n1_high [expr {$n1_low + 1.0}]
+set n1_mid  [expr {($n1_low + $n1_high) / 2.0}]
 
 foreach {first second} {M2 M3 M4 M5 M6 M8 M7 M9} {
     check_match $first $second
@@ -319,31 +356,22 @@ foreach letter {x z} device {M7 M9} {
 # -----------------------------------------------------------------------------
 # Transistors
 # -----------------------------------------------------------------------------
-# Only M10 keeps the generator's gate bars. The 1 um devices go without,
-# because the generator leaves their stripe ends 0.15 um from the bars
-# (M2.b), and a Metal3 strap joins their top gate pads instead.
+# Only M10 keeps the generator's gate bars. M1, M11 and the mirror go
+# without, because the generator leaves their stripe ends 0.15 um from the
+# bars (M2.b), and a Metal3 strap joins their top gate pads instead.
 
-set pmos_fingers   [expr {$finger_count(M7) + $finger_count(M9) + 2}]
-set nmos_fingers   [expr {$finger_count(M6) + $finger_count(M8) + 2}]
-set pair_fingers   [expr {$finger_count(M2) + $finger_count(M3) + 2}]
-set mirror_fingers [expr {[string length $order(mirror)] - 1}]
+place pmos pmos $finger_width(M7) $gate_length(M7) $pmos_fingers 0 \
+    [expr {$centre - $pmos_span / 2.0}] $row_pmos
+place m10 pmos $finger_width(M10) $gate_length(M10) $finger_count(M10) 1 \
+    [expr {$edge_right(pmos) + $gap(rings)}] $row_pmos
 
-set pmos_span [expr {[outline_width $pmos_fingers $gate_length(M7)] \
-                     + [outline_width $finger_count(M10) $gate_length(M10)]}]
-set centre    [expr {$column_left + $pmos_span / 2.0}]
-
-place pmos pmos $finger_width(M7) $gate_length(M7) $pmos_fingers 0 $column_left $row_pmos
-place m10 pmos $finger_width(M10) $gate_length(M10) $finger_count(M10) 1 $edge_right(pmos) $row_pmos
-
-set nmos_span [expr {[outline_width $mirror_fingers $gate_length(M4)] + $gap(rings) \
-                     + [outline_width $nmos_fingers $gate_length(M6)] \
-                     + [outline_width $finger_count(M11) $gate_length(M11)]}]
+# M11 sits on the bottom edge of the X and Z array to share its vss strap
 place mirror nmos $finger_width(M4) $gate_length(M4) $mirror_fingers 0 \
     [expr {$centre - $nmos_span / 2.0}] $row_nmos
 place nmos nmos $finger_width(M6) $gate_length(M6) $nmos_fingers 0 \
     [expr {$edge_right(mirror) + $gap(rings)}] [expr {$mirror_top - [outline_height $finger_width(M6)]}]
 place m11 nmos $finger_width(M11) $gate_length(M11) $finger_count(M11) 0 \
-    $edge_right(nmos) [expr {$mirror_top - [outline_height $finger_width(M11)]}]
+    [expr {$edge_right(nmos) + $gap(rings)}] $edge_bottom(nmos)
 
 place pair pmos $finger_width(M2) $gate_length(M2) $pair_fingers 0 \
     [expr {$centre - [outline_width $pair_fingers $gate_length(M2)] / 2.0}] $row_pair
@@ -368,7 +396,7 @@ for {set finger 0} {$finger < $finger_count(M1)} {incr finger} {
 set bands(pmos) [split_bands pmos {vdd x z}]
 set bands(nmos) [split_bands nmos {vss x z}]
 set bands(m10)  $bands(pmos)
-set bands(m11)  $bands(nmos)
+set bands(m11)  [concat [lrange $bands(nmos) 0 2] pq [lrange $bands(nmos) 4 5]]
 set bands(pair) [split_bands pair {n1 d1 tail}]
 set bands(tail) [split_bands tail {tail vdd}]
 set shift [expr {$edge_bottom(nmos) - $edge_bottom(mirror)}]
@@ -459,12 +487,12 @@ set pg_strap    [dict get [array_gates pmos $owners(pmos) {x top z top}] top]
 # Each capacitor is a 2 x 2 array whose Metal5 bottom plates abut. One
 # TopMetal1 sheet joins the top plates, which the generator leaves closer
 # than the TopMetal1 space. TopMetal1 keeps 0.6 um from MIM edges (MIM.e),
-# so C2 sits where the n1 line enters a unit well away from the unit gap.
+# so the n1 line enters C2 at the middle of a unit, well away from the gap.
 
-set resistor_left [expr {$edge_right(m10) + 0.26}]
-set caps_left(C1) 0.0
-set caps_left(C2) [expr {$resistor_left + 5.04}]
-set caps_bottom(C2) 6.0
+set resistor_left   [expr {max($edge_right(m10), $edge_right(m11)) + 0.26}]
+set caps_left(C1)   0.0
+set caps_left(C2)   [expr {$resistor_left + 5.04}]
+set caps_bottom(C2) [expr {$n1_mid - $unit(C2) / 2.0}]
 
 foreach key {C1 C2} {
     for {set column 0} {$column < 2} {incr column} {
@@ -482,19 +510,31 @@ foreach key {C1 C2} {
         [expr {$caps_right($key) - 0.8}] [expr {$caps_top($key) - 0.8}]
 }
 
-# R1 lies on its side under C1 and the column, R2 stands beside the column.
-# Head positions are from the generator, about each cell's lower left corner.
-lassign $resistor(R1) r1_width r1_length
+# R1 lies on its side under C1, R2 stands beside the column. Head positions
+# are from the generator, about each cell's lower left corner.
 box 0um 0um 0um 0um
-magic::gencell sg13g2::rhigh R1 w $r1_width l $r1_length bar 0 vias 0
+magic::gencell sg13g2::rppd R1 w $r1_width l $r1_segment nx $segments(R1) bar 0 vias 0
 select cell R1
 clockwise 90
 move to 0um 0um
 select clear
-set r1_axis     [expr {1.02 + $r1_width / 2.0}]
-set r1_pg       [list 1.17 $r1_axis]
-set r1_pq       [list [expr {$r1_length + 1.73}] $r1_axis]
-set r1_ring_top [expr {1.58 + $r1_width}]
+set r1_heads [list 1.17 [expr {$r1_segment + 1.73}]]
+set r1_rows  {}
+for {set row 0} {$row < $segments(R1)} {incr row} {
+    lappend r1_rows [expr {1.02 + $r1_width / 2.0 + $row * $r1_pitch}]
+}
+
+# pg enters the top segment on the left, and Metal1 links the heads down
+# the rows at alternate ends
+set side 1
+for {set row [expr {$segments(R1) - 1}]} {$row > 0} {incr row -1} {
+    set x [lindex $r1_heads $side]
+    rect metal1 [expr {$x - 0.08}] [expr {[lindex $r1_rows [expr {$row - 1}]] - 0.48}] \
+        [expr {$x + 0.08}] [expr {[lindex $r1_rows $row] + 0.48}]
+    set side [expr {1 - $side}]
+}
+set r1_pg [list [lindex $r1_heads 0] [lindex $r1_rows end]]
+set r1_pq [list [lindex $r1_heads $side] [lindex $r1_rows 0]]
 
 lassign $resistor(R2) r2_width r2_length
 set r2_bottom [expr {$row_pmos + 7.0}]
@@ -516,8 +556,8 @@ set r2_ring   [expr {$resistor_left + 0.46}]
 
 set x_risers  [list [expr {$centre - 1.0}] [expr {$centre + 5.0}]]
 set z_risers  [list [expr {$centre + 1.0}] [expr {$centre + 3.0}]]
-set d1_riser  [expr {$centre - 11.0}]
-set n1_risers [list [expr {$centre - 8.0}] [expr {$centre - 3.5}] [expr {$centre + 7.5}]]
+set d1_riser  [expr {$centre - 10.9}]
+set n1_risers [list [expr {$centre - 9.6}] [expr {$centre - 3.5}] [expr {$centre + 7.5}]]
 
 foreach x $x_risers {
     riser $x [expr {[lindex [band pmos x] 0] + 0.06}] [expr {[lindex [band nmos x] 1] - 0.06}] \
@@ -549,10 +589,7 @@ foreach offset {-8.0 0.0 8.0} {
 # A Metal5 line leaves C1's bottom plate over the gap between the NMOS row
 # and the pair, and C2's top plate meets it on TopMetal1.
 
-set n1_low  [expr {$mirror_top + 0.11}]
-set n1_high [expr {$n1_low + 1.0}]
-set n1_mid  [expr {($n1_low + $n1_high) / 2.0}]
-set n1_end  [expr {$centre + 9.0}]
+set n1_end [expr {$centre + 9.0}]
 rect metal5 [expr {$caps_right(C1) - 0.4}] $n1_low [expr {$n1_end + 0.8}] $n1_high
 foreach x $n1_risers {
     rect via4 [expr {$x - 0.25}] [expr {$n1_low + 0.1}] [expr {$x + 0.25}] [expr {$n1_high - 0.1}]
@@ -598,13 +635,13 @@ rect via2 [expr {[stripe_x m10 0] - 0.1}] [expr {$vdd_low + 0.06}] \
     [expr {[stripe_x m10 0] + 0.1}] [expr {$vdd_high - 0.06}]
 
 set m11_drain [stripe_x m11 1]
-lassign [band nmos z] m11_low m11_high
-rect metal3 [expr {$m11_drain - 0.25}] $m11_low [expr {$pq_x + 0.3}] $m11_high
+lassign [band m11 pq] m11_low m11_high
+rect metal3 [expr {$pq_x - 0.3}] $m11_low [expr {$m11_drain + 0.25}] $m11_high
 rect via2 [expr {$m11_drain - 0.1}] [expr {$m11_low + 0.06}] [expr {$m11_drain + 0.1}] [expr {$m11_high - 0.06}]
 
 lassign $r1_pq x y
 rect metal1 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-rect metal2 [expr {$pq_x - 0.3}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$pq_x + 0.3}] [expr {$y + 0.25}]
 rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 rect metal3 [expr {$pq_x - 0.3}] [expr {$y - 0.25}] [expr {$pq_x + 0.3}] [expr {$y + 0.25}]
 rect via2 [expr {$pq_x - 0.15}] [expr {$y - 0.15}] [expr {$pq_x + 0.15}] [expr {$y + 0.15}]
@@ -634,8 +671,8 @@ rect metal5 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$caps_left(C2) + 0.6}] [e
 # -----------------------------------------------------------------------------
 # Supplies
 # -----------------------------------------------------------------------------
-# vdd runs up the left side of the column and vss down the right side, over
-# R2's guard ring to R1's.
+# vdd runs up the left side of the column. vss runs along the NMOS row to
+# R2's guard ring, and drops beside the PMOS row to R1's.
 
 set vdd_x [expr {$column_left - 1.2}]
 lassign [band tail vdd] tail_low tail_high
@@ -650,9 +687,11 @@ lassign [band nmos vss] vss_low vss_high
 rect metal3 [expr {$edge_left(mirror) - 0.3}] $vss_low [expr {$vss_x + 0.3}] $vss_high
 rect via2 [expr {[stripe_x m11 0] - 0.1}] [expr {$vss_low + 0.06}] \
     [expr {[stripe_x m11 0] + 0.1}] [expr {$vss_high - 0.06}]
-riser $vss_x [expr {$r1_ring_top - 0.25}] $vss_high [list $vss_low $vss_high]
 stack_to_metal4 $vss_x [expr {($vss_low + $vss_high) / 2.0}]
-stack_to_metal4 $vss_x $r1_ring_top
+
+set vss_drop [expr {$column_left + 0.9}]
+riser $vss_drop [expr {$r1_ring_top - 0.25}] $vss_high [list $vss_low $vss_high]
+stack_to_metal4 $vss_drop $r1_ring_top
 
 # -----------------------------------------------------------------------------
 # Ports
@@ -672,7 +711,7 @@ pin nbias metal3 [expr {[gate_x m11 0] - 0.3}] $low [expr {[gate_x m11 0] + 0.3}
 lassign $gate_band(tail) low high
 pin pbias metal3 [expr {$centre - 0.5}] $low [expr {$centre + 0.5}] $high
 pin vdd metal4 [expr {$vdd_x - 0.6}] $row_nmos [expr {$vdd_x + 0.6}] [expr {$row_nmos + 1.0}]
-pin vss metal4 [expr {$vss_x - 0.3}] $row_pmos [expr {$vss_x + 0.3}] [expr {$row_pmos + 1.0}]
+pin vss metal4 [expr {$vss_drop - 0.3}] $row_pmos [expr {$vss_drop + 0.3}] [expr {$row_pmos + 1.0}]
 
 # -----------------------------------------------------------------------------
 # Output
