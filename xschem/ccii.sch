@@ -35,74 +35,74 @@ C {devices/lab_pin.sym} 80 -260 0 0 {name=l10 sig_type=std_logic lab=xs}
 C {devices/lab_pin.sym} 120 -230 0 1 {name=l11 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 120 -260 0 1 {name=l12 sig_type=std_logic lab=tail}
 T {matches M2} 160 -280 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -110 0 0 {name=M4 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -110 0 0 {name=M4 l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 -140 0 1 {name=l13 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 80 -110 0 0 {name=l14 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 120 -80 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 -110 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {long load for offset, pole near 1 GHz} 160 -130 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 40 0 0 {name=M5 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {low Vgs leaves the pair 0.2 V of drain room hot at 1.08 V} 160 -130 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 40 0 0 {name=M5 l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 10 0 1 {name=l17 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 80 40 0 0 {name=l18 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 120 70 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 40 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {matches M4} 160 20 0 0 0.25 0.25 {}
 T {X stage} 500 -640 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -560 0 0 {name=M6 l=0.3u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -560 0 0 {name=M6 l=0.3u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -590 0 1 {name=l21 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 580 -560 0 0 {name=l22 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 620 -530 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 -560 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {250 uA at the load Vgs} 660 -580 0 0 0.25 0.25 {}
+T {250 uA at the load Vgs, low overdrive for IM3} 660 -580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -410 0 0 {name=M7 l=0.3u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -440 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 -410 0 0 {name=l26 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 620 -380 0 1 {name=l27 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 620 -410 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {10 x replica, 250 uA quiescent} 660 -430 0 0 0.25 0.25 {}
+T {9.5 x replica, 250 uA quiescent} 660 -430 0 0 0.25 0.25 {}
 T {Z copies} 1000 -640 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -560 0 0 {name=M8 l=0.3u w=60u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -560 0 0 {name=M8 l=0.3u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -590 0 1 {name=l29 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 1080 -560 0 0 {name=l30 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1120 -530 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 -560 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {k = 2.5 copy of M6} 1160 -580 0 0 0.25 0.25 {}
+T {k = 2.5 copy of M6, 20 against 8 fingers of 5 um} 1160 -580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -410 0 0 {name=M9 l=0.3u w=125u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -440 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1080 -410 0 0 {name=l34 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1120 -380 0 1 {name=l35 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 1120 -410 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {k = 2.5 copy of M7} 1160 -430 0 0 0.25 0.25 {}
+T {k = 2.5 copy of M7, 25 against 10 fingers of 5 um} 1160 -430 0 0 0.25 0.25 {}
 T {quasi-floating gate} 1500 -640 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -560 0 0 {name=M10 l=0.3u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -560 0 0 {name=M10 l=0.3u w=5.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -590 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 -560 0 0 {name=l38 sig_type=std_logic lab=pq}
 C {devices/lab_pin.sym} 1620 -530 0 1 {name=l39 sig_type=std_logic lab=pq}
 C {devices/lab_pin.sym} 1620 -560 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {replica of M7 at 1/10} 1660 -580 0 0 0.25 0.25 {}
+T {replica of M7, 5.25 um sets 250 uA at tt} 1660 -580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -410 0 0 {name=M11 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -440 0 1 {name=l41 sig_type=std_logic lab=pq}
 C {devices/lab_pin.sym} 1580 -410 0 0 {name=l42 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1620 -380 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 -410 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {2 x nbias unit, 20 uA} 1660 -430 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 -260 0 0 {name=C1 model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
+T {2 x nbias unit, 25 uA at the pq drain voltage} 1660 -430 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 -260 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -290 0 0 {name=l45 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1600 -230 0 1 {name=l46 sig_type=std_logic lab=n1}
-T {1.5 pF, about 4 x PMOS gate load} 1660 -280 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 1600 -110 0 0 {name=R1 w=0.5e-6 l=75e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {1.35 pF, PMOS gate follows n1 at 0.57, one 30 um plate} 1660 -280 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1600 -110 0 0 {name=R1 w=1e-6 l=120e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1600 -140 0 0 {name=l47 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1600 -80 0 1 {name=l48 sig_type=std_logic lab=pq}
-T {200 kohm, corner near 0.5 MHz} 1660 -130 0 0 0.25 0.25 {}
+T {31 kohm rppd (tighter than rhigh), corner 2.3 to 3.2 MHz} 1660 -130 0 0 0.25 0.25 {}
 T {compensation} 2000 -640 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 -560 0 0 {name=C2 model=cap_cmim w=31.5e-6 l=31.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 -560 0 0 {name=C2 model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -590 0 0 {name=l49 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 2100 -530 0 1 {name=l50 sig_type=std_logic lab=cm}
-T {1.5 pF Miller, 60 deg at worst corner} 2160 -580 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2100 -410 0 0 {name=R2 w=2e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {0.87 pF Miller, sets Zx at 25 MHz} 2160 -580 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2100 -410 0 0 {name=R2 w=2e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2100 -440 0 0 {name=l51 sig_type=std_logic lab=cm}
 C {devices/lab_pin.sym} 2100 -380 0 1 {name=l52 sig_type=std_logic lab=x}
-T {800 ohm, LHP zero near crossover} 2160 -430 0 0 0.25 0.25 {}
+T {1.3 kohm, LHP zero near crossover, 66 deg or more} 2160 -430 0 0 0.25 0.25 {}
 T {wire loads} 2500 -640 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 2600 -560 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 2600 -590 0 0 {name=l53 sig_type=std_logic lab=tail}
