@@ -42,6 +42,85 @@ corner.
    ngspice's mc_source did not redraw the mismatch, so ten samples were
    identical. Each sample is now its own run with its own seed.
 
+1.7 Input pair in triode when hot at low supply
+   The pair's drains sit at the load's Vgs, so their room is V_Y plus the
+   pair's Vsg less that Vgs. With the 16u/1u load at sf_hot_low the pair had
+   0.12 V against a Vdsat of 0.16 V and Zx was 65.3 ohm (ac bench, crossings).
+   The load is now 24u/0.5u, about 90 mV lower in Vgs, which leaves the pair
+   0.20 V there. The NMOS X device was widened to 40 um so that it carries its
+   quiescent current at the new Vgs and n1 stays within 20 mV of d1, and its Z
+   copy to 100 um. The smaller load with its higher gm/I raised the output
+   offset at tt to -47.6 to 44.8 mV (mean and 3 sigma, offset bench), against
+   -37.8 to 39.1 mV. A 28u/0.8u load would recover part of it at a cost of
+   4 degrees of phase margin and was not taken.
+
+1.8 Quasi-floating gate settled in 1.4 us
+   The 200 kohm rhigh on 1.5 pF gave a time constant near 0.4 us, and three
+   effects made it worse. The loop moves n1 against pg, so the capacitor
+   charges about 1.5 times slower than the high-pass corner suggests. The
+   rhigh value spreads from 159 kohm (ff_hot) to 354 kohm (ss_cold). At
+   ss_cold the replica node pq overshoots by up to 0.2 V until nbias arrives,
+   about 50 ns after the ramp, and pg follows it. R1 is now 31 kohm of rppd
+   on 1.35 pF, which puts the corner at 2.3 to 3.2 MHz. Held two-tone runs
+   with R1 from 28 to 100 kohm gave IM3 within 1 dB of each other, so the
+   class-AB drive at the IF does not depend on the corner in this range. The
+   slowest node at ss_cold is still pg, because of the pq overshoot.
+
+   The startup bench now gives the settling times below, with an end drift of
+   0.02 mV or less.
+
+   =============  ==========
+   corner         settle_ns
+   =============  ==========
+   tt             122.0
+   ss_cold        231.0
+   ss_cold_lowrc  194.2
+   ff_hot         154.3
+   =============  ==========
+
+1.9 Third-order products of the transimpedance path
+   A two-tone transient of the held CCIIs and IF load (25 and 31.25 MHz,
+   40 uA per tone into each X node) gave -66.9 dBc at tt in the first cut,
+   -95 dBc with the Z nodes held at a fixed voltage and -119 dBc with ideal
+   copies of the X currents. The products come from the Z copies' output
+   conductance, which the even-order part of the class-AB currents modulates
+   while z swings. An ideal common-mode hold made it 3.6 dB worse, so the
+   6.25 MHz common-mode product partly cancels the direct term. A lower
+   overdrive on the NMOS X device and its copy (see 1.7) gave 4 to 8 dB.
+   Longer X devices and copies (0.4 to 0.5 um at the same overdrive) gave no
+   more at the same gate area and raised Zx. The coupling of C1 has a broad
+   optimum near 1.35 to 1.8 pF, and 1 pF was 3 dB worse.
+
+   The table gives the larger of the two products (18.75 and 37.5 MHz) against
+   the mean tone (about 0.12 V per tone at the output).
+
+   =============  ==========  ==========
+   corner         first cut   now
+   =============  ==========  ==========
+   tt             -66.9 dBc   -72.8 dBc
+   ss_cold        -63.6 dBc   -71.8 dBc
+   ss_cold_lowrc  -66.9 dBc   -73.6 dBc
+   ff_hot         -69.3 dBc   -73.5 dBc
+   =============  ==========  ==========
+
+1.10 Held two-tone window read the gate's start transient
+   With the faster quasi-floating gate, the start of the tones leaves a
+   transient at pg with a time constant near 60 ns, which leaks into the
+   third-order bins of a window that starts 35 ns after the tones. It read up
+   to 10 dB too good and favoured a smaller C1. The figures in 1.9 use a window
+   from 435 to 595 ns. The whole-mixer two-tone bench has the same 35 ns
+   settling. At tt with -25 dBm tones it read an IIP3 of 3.75 dBm, against
+   5.30 dBm from a window at 435 to 595 ns of the same run (the first cut read
+   1.92 and 1.54 dBm), so its settling should be lengthened.
+
+1.11 Zx margin for the layout
+   After 1.7 the worst Zx was 48.5 ohm (ss_hot_low). Rz was raised to
+   1.3 kohm, which moves the zero down to crossover and adds about 5 degrees,
+   and Cc was lowered to 0.87 pF. The worst Zx is now 44.8 ohm with at least
+   65.9 degrees. The replica M10 was widened to 5.25 um, which sets 250 uA in
+   the X stage at tt (it was 261 uA) and pays for the higher current of the
+   wider NMOS Z copy.
+
 2. LO buffer
 ------------
 
