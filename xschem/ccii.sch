@@ -79,13 +79,13 @@ C {devices/lab_pin.sym} 1620 -590 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 -560 0 0 {name=l38 sig_type=std_logic lab=pq}
 C {devices/lab_pin.sym} 1620 -530 0 1 {name=l39 sig_type=std_logic lab=pq}
 C {devices/lab_pin.sym} 1620 -560 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {replica of M7, wider than 1/10 because M11 copies 24 uA} 1660 -580 0 0 0.25 0.25 {}
+T {replica of M7, 5.25 um sets 250 uA at tt} 1660 -580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -410 0 0 {name=M11 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -440 0 1 {name=l41 sig_type=std_logic lab=pq}
 C {devices/lab_pin.sym} 1580 -410 0 0 {name=l42 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1620 -380 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 -410 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {2 x nbias unit, 24 uA at the pq drain voltage} 1660 -430 0 0 0.25 0.25 {}
+T {2 x nbias unit, 25 uA at the pq drain voltage} 1660 -430 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 -260 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -290 0 0 {name=l45 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1600 -230 0 1 {name=l46 sig_type=std_logic lab=n1}
