@@ -40,7 +40,9 @@ vlon  losn 0 pwl(0 0 12.5p -0.35 78.409p -0.35 103.409p  0.35 169.318p  0.35 181
 rlop  losp lop 50
 rlon  losn lon 50
 
-* drive nodes preset near their running average, as in the conversion bench
+* drive nodes preset near their running average, as in the conversion bench.
+* Each CCII's quasi-floating gate moves for about 60 ns after the LO starts,
+* so the window opens at 100 ns.
 .ic v(xdut.xlo.drive_p)={0.6*vdd} v(xdut.xlo.drive_n)={0.6*vdd}
 
 .save v(rfsp) v(rfsn) v(rfp) v(rfn) v(ifp) v(ifn)
@@ -49,8 +51,8 @@ rlon  losn lon 50
 set num_threads=1
 set filetype=binary
 
-* 35 ns settling, then 160 ns: 880 LO periods, 4 and 5 IF periods
-tran 1p 195n 35n 5p
+* 100 ns settling, then 160 ns: 880 LO periods, 4 and 5 IF periods
+tran 1p 260n 100n 5p
 linearize
 write twotone.raw v(rfsp) v(rfsn) v(rfp) v(rfn) v(ifp) v(ifn)
 .endc

@@ -28,9 +28,9 @@ WINDOW_STOP = 75e-9
 OFFSET_START = 35e-9
 OFFSET_STOP = 45e-9
 
-# two-tone window: 35 ns settling, then 880 LO periods
-TWOTONE_START = 35e-9
-TWOTONE_STOP = 195e-9
+# two-tone window: 100 ns settling, then 880 LO periods
+TWOTONE_START = 100e-9
+TWOTONE_STOP = 260e-9
 RF_TONES = (5.525e9, 5.53125e9)
 IF_TONES = (25e6, 31.25e6)
 IM3_TONES = (18.75e6, 37.5e6)
