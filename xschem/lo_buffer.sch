@@ -21,32 +21,28 @@ C {sg13g2_pr/cap_cmim.sym} 40 -920 0 0 {name=C11 model=cap_cmim w=13e-6 l=13e-6 
 C {devices/lab_pin.sym} 40 -950 0 1 {name=l1 sig_type=std_logic lab=input_p}
 C {devices/lab_pin.sym} 40 -890 0 1 {name=l2 sig_type=std_logic lab=lon}
 T {0.25 pF, 4 % loss into stage 1} 100 -930 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 40 -720 0 0 {name=R11 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 40 -750 0 1 {name=l3 sig_type=std_logic lab=stage1_p}
+C {sg13g2_pr/rppd.sym} 40 -720 0 0 {name=R11 w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 40 -750 0 1 {name=l3 sig_type=std_logic lab=trip}
 C {devices/lab_pin.sym} 40 -690 0 1 {name=l4 sig_type=std_logic lab=input_p}
-T {20 kohm self-bias, pole far below LO} 100 -730 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 40 -580 0 0 {name=R12 w=0.5e-6 l=73e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 40 -610 0 1 {name=l5 sig_type=std_logic lab=input_p}
-C {devices/lab_pin.sym} 40 -550 0 1 {name=l6 sig_type=std_logic lab=vss}
-T {215 kohm idle pull, stage 3 high} 100 -590 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -920 0 0 {name=M11 l=0.13u w=20u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {10 kohm from trip, 3 ns input recovery} 100 -730 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -920 0 0 {name=M11 l=0.13u w=15u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 -950 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 400 -920 0 0 {name=l8 sig_type=std_logic lab=input_p}
 C {devices/lab_pin.sym} 440 -890 0 1 {name=l9 sig_type=std_logic lab=stage1_p}
 C {devices/lab_pin.sym} 440 -920 0 1 {name=l10 sig_type=std_logic lab=vdd}
-T {wide: gain from a 0.3 V input at ss_cold} 480 -930 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -800 0 0 {name=M12 l=0.13u w=10u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {full swing into stage 2 at ss_cold} 480 -930 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -800 0 0 {name=M12 l=0.13u w=7.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 -830 0 1 {name=l11 sig_type=std_logic lab=stage1_p}
 C {devices/lab_pin.sym} 400 -800 0 0 {name=l12 sig_type=std_logic lab=input_p}
 C {devices/lab_pin.sym} 440 -770 0 1 {name=l13 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 440 -800 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {trip near vdd/2, sets idle crowbar} 480 -810 0 0 0.25 0.25 {}
+T {ratio 2, trip set by the replica} 480 -810 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -920 0 0 {name=M13 l=0.13u w=14u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 -950 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 760 -920 0 0 {name=l16 sig_type=std_logic lab=stage1_p}
 C {devices/lab_pin.sym} 800 -890 0 1 {name=l17 sig_type=std_logic lab=stage2_p}
 C {devices/lab_pin.sym} 800 -920 0 1 {name=l18 sig_type=std_logic lab=vdd}
-T {ratio 2.3: trip raised for duty} 840 -930 0 0 0.25 0.25 {}
+T {ratio 2.3: widest ss_cold swing} 840 -930 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 -800 0 0 {name=M14 l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 -830 0 1 {name=l19 sig_type=std_logic lab=stage2_p}
 C {devices/lab_pin.sym} 760 -800 0 0 {name=l20 sig_type=std_logic lab=stage1_p}
@@ -58,7 +54,7 @@ C {devices/lab_pin.sym} 1160 -950 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1120 -920 0 0 {name=l24 sig_type=std_logic lab=stage2_p}
 C {devices/lab_pin.sym} 1160 -890 0 1 {name=l25 sig_type=std_logic lab=drive_p}
 C {devices/lab_pin.sym} 1160 -920 0 1 {name=l26 sig_type=std_logic lab=vdd}
-T {ratio 1.8: trip lowered for duty} 1200 -930 0 0 0.25 0.25 {}
+T {ratio 1.8: widest ss_cold swing} 1200 -930 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -800 0 0 {name=M16 l=0.13u w=9u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1160 -830 0 1 {name=l27 sig_type=std_logic lab=drive_p}
 C {devices/lab_pin.sym} 1120 -800 0 0 {name=l28 sig_type=std_logic lab=stage2_p}
@@ -69,42 +65,38 @@ C {sg13g2_pr/cap_cmim.sym} 1500 -920 0 0 {name=C12 model=cap_cmim w=23e-6 l=23e-
 C {devices/lab_pin.sym} 1500 -950 0 1 {name=l31 sig_type=std_logic lab=lo_p}
 C {devices/lab_pin.sym} 1500 -890 0 1 {name=l32 sig_type=std_logic lab=drive_p}
 T {0.8 pF, 88 % of swing on gate} 1560 -930 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 1500 -720 0 0 {name=R13 w=0.5e-6 l=1.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1500 -720 0 0 {name=R13 w=0.5e-6 l=0.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1500 -750 0 1 {name=l33 sig_type=std_logic lab=lo_p}
 C {devices/lab_pin.sym} 1500 -690 0 1 {name=l34 sig_type=std_logic lab=gate_bias}
-T {5 kohm, 4.5 ns gate bias recovery} 1560 -730 0 0 0.25 0.25 {}
+T {3 kohm, 2.7 ns gate bias recovery} 1560 -730 0 0 0.25 0.25 {}
 T {lo_n phase} 0 -480 0 0 0.3 0.3 {}
 T {fed from lop, three inversions} 200 -480 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 40 -360 0 0 {name=C21 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 40 -390 0 1 {name=l35 sig_type=std_logic lab=input_n}
 C {devices/lab_pin.sym} 40 -330 0 1 {name=l36 sig_type=std_logic lab=lop}
 T {0.25 pF, 4 % loss into stage 1} 100 -370 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 40 -160 0 0 {name=R21 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 40 -190 0 1 {name=l37 sig_type=std_logic lab=stage1_n}
+C {sg13g2_pr/rppd.sym} 40 -160 0 0 {name=R21 w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 40 -190 0 1 {name=l37 sig_type=std_logic lab=trip}
 C {devices/lab_pin.sym} 40 -130 0 1 {name=l38 sig_type=std_logic lab=input_n}
-T {20 kohm self-bias, pole far below LO} 100 -170 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 40 -20 0 0 {name=R22 w=0.5e-6 l=73e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 40 -50 0 1 {name=l39 sig_type=std_logic lab=input_n}
-C {devices/lab_pin.sym} 40 10 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {215 kohm idle pull, stage 3 high} 100 -30 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -360 0 0 {name=M21 l=0.13u w=20u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {10 kohm from trip, 3 ns input recovery} 100 -170 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -360 0 0 {name=M21 l=0.13u w=15u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 -390 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 400 -360 0 0 {name=l42 sig_type=std_logic lab=input_n}
 C {devices/lab_pin.sym} 440 -330 0 1 {name=l43 sig_type=std_logic lab=stage1_n}
 C {devices/lab_pin.sym} 440 -360 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {wide: gain from a 0.3 V input at ss_cold} 480 -370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -240 0 0 {name=M22 l=0.13u w=10u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {full swing into stage 2 at ss_cold} 480 -370 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -240 0 0 {name=M22 l=0.13u w=7.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 -270 0 1 {name=l45 sig_type=std_logic lab=stage1_n}
 C {devices/lab_pin.sym} 400 -240 0 0 {name=l46 sig_type=std_logic lab=input_n}
 C {devices/lab_pin.sym} 440 -210 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 440 -240 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {trip near vdd/2, sets idle crowbar} 480 -250 0 0 0.25 0.25 {}
+T {ratio 2, trip set by the replica} 480 -250 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -360 0 0 {name=M23 l=0.13u w=14u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 -390 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 760 -360 0 0 {name=l50 sig_type=std_logic lab=stage1_n}
 C {devices/lab_pin.sym} 800 -330 0 1 {name=l51 sig_type=std_logic lab=stage2_n}
 C {devices/lab_pin.sym} 800 -360 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {ratio 2.3: trip raised for duty} 840 -370 0 0 0.25 0.25 {}
+T {ratio 2.3: widest ss_cold swing} 840 -370 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 -240 0 0 {name=M24 l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 -270 0 1 {name=l53 sig_type=std_logic lab=stage2_n}
 C {devices/lab_pin.sym} 760 -240 0 0 {name=l54 sig_type=std_logic lab=stage1_n}
@@ -116,7 +108,7 @@ C {devices/lab_pin.sym} 1160 -390 0 1 {name=l57 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1120 -360 0 0 {name=l58 sig_type=std_logic lab=stage2_n}
 C {devices/lab_pin.sym} 1160 -330 0 1 {name=l59 sig_type=std_logic lab=drive_n}
 C {devices/lab_pin.sym} 1160 -360 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {ratio 1.8: trip lowered for duty} 1200 -370 0 0 0.25 0.25 {}
+T {ratio 1.8: widest ss_cold swing} 1200 -370 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -240 0 0 {name=M26 l=0.13u w=9u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1160 -270 0 1 {name=l61 sig_type=std_logic lab=drive_n}
 C {devices/lab_pin.sym} 1120 -240 0 0 {name=l62 sig_type=std_logic lab=stage2_n}
@@ -127,10 +119,10 @@ C {sg13g2_pr/cap_cmim.sym} 1500 -360 0 0 {name=C22 model=cap_cmim w=23e-6 l=23e-
 C {devices/lab_pin.sym} 1500 -390 0 1 {name=l65 sig_type=std_logic lab=lo_n}
 C {devices/lab_pin.sym} 1500 -330 0 1 {name=l66 sig_type=std_logic lab=drive_n}
 T {0.8 pF, 88 % of swing on gate} 1560 -370 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 1500 -160 0 0 {name=R23 w=0.5e-6 l=1.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1500 -160 0 0 {name=R23 w=0.5e-6 l=0.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1500 -190 0 1 {name=l67 sig_type=std_logic lab=lo_n}
 C {devices/lab_pin.sym} 1500 -130 0 1 {name=l68 sig_type=std_logic lab=gate_bias}
-T {5 kohm, 4.5 ns gate bias recovery} 1560 -170 0 0 0.25 0.25 {}
+T {3 kohm, 2.7 ns gate bias recovery} 1560 -170 0 0 0.25 0.25 {}
 T {gate bias replica} 0 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 220 0 0 {name=M1 l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 190 0 1 {name=l69 sig_type=std_logic lab=vdd}
@@ -179,3 +171,19 @@ C {devices/lab_pin.sym} 1480 410 0 1 {name=l96 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1640 380 0 0 {name=C40 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 1640 350 0 1 {name=l97 sig_type=std_logic lab=y_copy}
 C {devices/lab_pin.sym} 1640 410 0 1 {name=l98 sig_type=std_logic lab=vss}
+T {stage 1 trip replica} 0 500 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 620 0 0 {name=M3 l=0.13u w=6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 590 0 1 {name=l99 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 620 0 0 {name=l100 sig_type=std_logic lab=trip}
+C {devices/lab_pin.sym} 440 650 0 1 {name=l101 sig_type=std_logic lab=trip}
+C {devices/lab_pin.sym} 440 620 0 1 {name=l102 sig_type=std_logic lab=vdd}
+T {stage 1 fingers, input tied to output} 480 610 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 740 0 0 {name=M4 l=0.13u w=3.1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 710 0 1 {name=l103 sig_type=std_logic lab=trip}
+C {devices/lab_pin.sym} 400 740 0 0 {name=l104 sig_type=std_logic lab=trip}
+C {devices/lab_pin.sym} 440 770 0 1 {name=l105 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 740 0 1 {name=l106 sig_type=std_logic lab=vss}
+T {1.55 um fingers: trip 4 mV low, drives idle high} 480 730 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1160 540 0 0 {name=C41 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1160 510 0 1 {name=l107 sig_type=std_logic lab=trip}
+C {devices/lab_pin.sym} 1160 570 0 1 {name=l108 sig_type=std_logic lab=vss}
