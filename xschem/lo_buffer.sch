@@ -172,18 +172,89 @@ C {sg13g2_pr/cap_cpara.sym} 1640 380 0 0 {name=C40 model=cparasitic C=5f spicepr
 C {devices/lab_pin.sym} 1640 350 0 1 {name=l97 sig_type=std_logic lab=y_copy}
 C {devices/lab_pin.sym} 1640 410 0 1 {name=l98 sig_type=std_logic lab=vss}
 T {stage 1 trip replica} 0 500 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 620 0 0 {name=M3 l=0.13u w=6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 620 0 0 {name=M3 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 590 0 1 {name=l99 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 400 620 0 0 {name=l100 sig_type=std_logic lab=trip}
 C {devices/lab_pin.sym} 440 650 0 1 {name=l101 sig_type=std_logic lab=trip}
 C {devices/lab_pin.sym} 440 620 0 1 {name=l102 sig_type=std_logic lab=vdd}
 T {stage 1 fingers, input tied to output} 480 610 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 740 0 0 {name=M4 l=0.13u w=3.1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 740 0 0 {name=M4 l=0.13u w=1.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 710 0 1 {name=l103 sig_type=std_logic lab=trip}
 C {devices/lab_pin.sym} 400 740 0 0 {name=l104 sig_type=std_logic lab=trip}
 C {devices/lab_pin.sym} 440 770 0 1 {name=l105 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 440 740 0 1 {name=l106 sig_type=std_logic lab=vss}
-T {1.55 um fingers: trip 4 mV low, drives idle high} 480 730 0 0 0.25 0.25 {}
+T {1.55 um finger: trip 4 mV low, stage 2 rests low} 480 730 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1160 540 0 0 {name=C41 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 1160 510 0 1 {name=l107 sig_type=std_logic lab=trip}
 C {devices/lab_pin.sym} 1160 570 0 1 {name=l108 sig_type=std_logic lab=vss}
+T {LO-absent detector} 0 880 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 40 1000 0 0 {name=C13 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 40 970 0 1 {name=lC13a sig_type=std_logic lab=sense_p}
+C {devices/lab_pin.sym} 40 1030 0 1 {name=lC13b sig_type=std_logic lab=lon}
+T {38 fF, 0.25 V of LO on M17} 100 990 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 40 1140 0 0 {name=R14 w=0.5e-6 l=34e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 40 1110 0 1 {name=lR14a sig_type=std_logic lab=sense_p}
+C {devices/lab_pin.sym} 40 1170 0 1 {name=lR14b sig_type=std_logic lab=sense_ref}
+T {100 kohm, 4 ns, holds M17 at M5} 100 1130 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 40 1280 0 0 {name=C23 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 40 1250 0 1 {name=lC23a sig_type=std_logic lab=sense_n}
+C {devices/lab_pin.sym} 40 1310 0 1 {name=lC23b sig_type=std_logic lab=lop}
+T {matches C13 on the other input} 100 1270 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 40 1420 0 0 {name=R24 w=0.5e-6 l=34e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 40 1390 0 1 {name=lR24a sig_type=std_logic lab=sense_n}
+C {devices/lab_pin.sym} 40 1450 0 1 {name=lR24b sig_type=std_logic lab=sense_ref}
+T {as R14} 100 1410 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1000 0 0 {name=M17 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 970 0 1 {name=lM17a sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 400 1000 0 0 {name=lM17b sig_type=std_logic lab=sense_p}
+C {devices/lab_pin.sym} 440 1030 0 1 {name=lM17c sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 1000 0 1 {name=lM17d sig_type=std_logic lab=vss}
+T {1/4 of M5 at rest, pulls idle low with LO} 480 990 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1140 0 0 {name=M27 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 1110 0 1 {name=lM27a sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 400 1140 0 0 {name=lM27b sig_type=std_logic lab=sense_n}
+C {devices/lab_pin.sym} 440 1170 0 1 {name=lM27c sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 1140 0 1 {name=lM27d sig_type=std_logic lab=vss}
+T {as M17, on the other half cycle} 480 1130 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1280 0 0 {name=M5 l=0.3u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 1250 0 1 {name=lM5a sig_type=std_logic lab=sense_ref}
+C {devices/lab_pin.sym} 400 1280 0 0 {name=lM5b sig_type=std_logic lab=sense_ref}
+C {devices/lab_pin.sym} 440 1310 0 1 {name=lM5c sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 1280 0 1 {name=lM5d sig_type=std_logic lab=vss}
+T {sense replica, four M17 fingers} 480 1270 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1420 0 0 {name=M6 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 1390 0 1 {name=lM6a sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 1420 0 0 {name=lM6b sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 440 1450 0 1 {name=lM6c sig_type=std_logic lab=sense_ref}
+C {devices/lab_pin.sym} 440 1420 0 1 {name=lM6d sig_type=std_logic lab=vdd}
+T {about 1.2 uA into M5} 480 1410 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1560 0 0 {name=M7 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 1530 0 1 {name=lM7a sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 1560 0 0 {name=lM7b sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 440 1590 0 1 {name=lM7c sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 440 1560 0 1 {name=lM7d sig_type=std_logic lab=vdd}
+T {2x M6: 4x the resting M17 and M27 current} 480 1550 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1000 0 0 {name=M18 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1160 970 0 1 {name=lM18a sig_type=std_logic lab=stage2_p}
+C {devices/lab_pin.sym} 1120 1000 0 0 {name=lM18b sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 1160 1030 0 1 {name=lM18c sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1160 1000 0 1 {name=lM18d sig_type=std_logic lab=vss}
+T {holds stage 2 low, drive_p rests high} 1200 990 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1140 0 0 {name=M28 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1160 1110 0 1 {name=lM28a sig_type=std_logic lab=stage2_n}
+C {devices/lab_pin.sym} 1120 1140 0 0 {name=lM28b sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 1160 1170 0 1 {name=lM28c sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1160 1140 0 1 {name=lM28d sig_type=std_logic lab=vss}
+T {holds stage 2 low, drive_n rests high} 1200 1130 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1320 540 0 0 {name=C42 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1320 510 0 1 {name=lC42a sig_type=std_logic lab=sense_p}
+C {devices/lab_pin.sym} 1320 570 0 1 {name=lC42b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1480 540 0 0 {name=C43 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1480 510 0 1 {name=lC43a sig_type=std_logic lab=sense_n}
+C {devices/lab_pin.sym} 1480 570 0 1 {name=lC43b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1640 540 0 0 {name=C44 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1640 510 0 1 {name=lC44a sig_type=std_logic lab=sense_ref}
+C {devices/lab_pin.sym} 1640 570 0 1 {name=lC44b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 540 0 0 {name=C45 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1000 510 0 1 {name=lC45a sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 1000 570 0 1 {name=lC45b sig_type=std_logic lab=vss}
