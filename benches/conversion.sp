@@ -32,8 +32,9 @@ rlop  losp lop 50
 rlon  losn lon 50
 
 * LO coupling capacitors start near their running charge, each drive node near
-* its average (0.52 to 0.74 vdd over the corners), so that the gates settle
-* within the 35 ns before the window
+* its average (0.52 to 0.74 vdd over the corners). The window opens at 100 ns,
+* after the gate bias and both quasi-floating gates have recovered from the
+* LO-absent state that the run starts in.
 .ic v(xdut.xlo.drive_p)={0.6*vdd} v(xdut.xlo.drive_n)={0.6*vdd}
 
 .save v(rfp) v(rfn) v(ifp) v(ifn) i(vdd) v(xdut.lo_p) v(xdut.lo_n)
@@ -43,8 +44,8 @@ rlon  losn lon 50
 set num_threads=1
 set filetype=binary
 
-* 35 ns settling, then 40 ns: 220 LO and 221 RF periods
-tran 1p 75n 35n 5p
+* 100 ns settling, then 40 ns: 220 LO and 221 RF periods
+tran 1p 140n 100n 5p
 linearize
 write conversion.raw v(rfp) v(rfn) v(ifp) v(ifn) i(vdd) v(xdut.lo_p) v(xdut.lo_n)
 + v(xdut.cm) v(xdut.xcore.xload.tail) v(xdut.xcore.xload.centre)

@@ -20,9 +20,9 @@ LO_HZ = 5.5e9
 IF_HZ = 25e6
 LO_PERIOD = 1 / LO_HZ
 
-# conversion window: 35 ns settling, then 220 LO periods
-WINDOW_START = 35e-9
-WINDOW_STOP = 75e-9
+# conversion window: 100 ns settling, then 220 LO periods
+WINDOW_START = 100e-9
+WINDOW_STOP = 140e-9
 
 # offset window: 35 ns settling, then 55 LO periods
 OFFSET_START = 35e-9
@@ -103,6 +103,8 @@ def conversion(folder):
     emit("lo_leak_mv", measure.tone_amplitude(time, output, LO_HZ, WINDOW_START, WINDOW_STOP) * 1e3)
     emit("out_cm_v", measure.mean(time, common, WINDOW_START, WINDOW_STOP))
     emit("gate_drift_mv", gate_drift(time, plot, WINDOW_START, WINDOW_STOP) * 1e3)
+    gates = np.maximum(raw.vector(plot, "v(xdut.lo_p)").real, raw.vector(plot, "v(xdut.lo_n)").real)
+    emit("gate_peak_v", float(gates.max()))
 
     # CMFB headroom: amplifier tail and centre-node current sources below vdd
     volts = supply_volts()

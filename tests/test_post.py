@@ -52,6 +52,7 @@ def test_conversion_known_gain(tmp_path, capsys, monkeypatch):
     assert values["out_cm_v"][0] == pytest.approx(0.6, abs=1e-6)
     assert values["cmfb_tail_headroom_v"][0] == pytest.approx(0.3, abs=1e-9)
     assert values["centre_headroom_v"][0] == pytest.approx(0.45, abs=1e-9)
+    assert values["gate_peak_v"][0] == pytest.approx(1.3, abs=1e-4)
 
 
 def test_conversion_gain_ignores_output_sign(tmp_path, capsys, monkeypatch):
