@@ -111,7 +111,7 @@ corner.
    from 435 to 595 ns. The whole-mixer two-tone bench has the same 35 ns
    settling. At tt with -25 dBm tones it read an IIP3 of 3.75 dBm, against
    5.30 dBm from a window at 435 to 595 ns of the same run (the first cut read
-   1.92 and 1.54 dBm), so its settling should be lengthened.
+   1.92 and 1.54 dBm). The bench's window now opens at 100 ns (see 4.3).
 
 1.11 Zx margin for the layout
    After 1.7 the worst Zx was 48.5 ohm (ss_hot_low). Rz was raised to
@@ -155,8 +155,48 @@ corner.
 2.6 Slow corners slew-limited
    At ss_cold_lowrc every stage output is a triangle and the drive node swings
    only 0.40 to 1.12 V, so the gates swing 0.66 V peak-to-peak and Ron is near
-   114 ohm (the conversion deck at ss_cold_lowrc, run to 100 ns outside CI). Conversion gain at this corner is the
-   lowest of the four. Not fixed in this cut.
+   114 ohm (the conversion deck at ss_cold_lowrc, run to 100 ns outside CI).
+   The cause was an offset, not a lack of drive (see 2.7).
+
+2.7 Slow-corner slew came from the first stage's offset
+   The idle pulls and the unequal stage ratios left the first-stage output
+   off the second stage's trip point, so the chain slewed at ss_cold_lowrc.
+   Larger later stages made it worse and stalled the chain. Each first-stage
+   input is now biased through 10 kohm from a shared replica of the first
+   inverter, which centres it on its trip point at no extra power. The gain at
+   ss_cold_lowrc rose from 11.68 to 12.70 dB (conversion bench, schematic),
+   and to 11.69 dB with 30 fF more on each gate line, against 10.53 dB before.
+   The spread over the four locked corners fell from 3.1 to 1.96 dB.
+
+2.8 Chain stalls on a few millivolts of input offset at ss_cold
+   A pull of 20 to 25 mV on the first-stage input stalled the chain at
+   ss_cold, and a replica skewed by 12 mV cost 1.2 dB at ss_cold_lowrc, so
+   resistive idle pulls cannot set the LO-absent state.
+
+2.9 Rest state flipped under mismatch
+   In 8 mismatch samples at tt, 5 of 16 drive nodes rested low with the LO
+   absent, which would put a gate near 1.84 V on the first LO edge. A small
+   LO-absent detector (sense capacitors from both LO inputs, M17 and M27
+   against a replica M5) now clamps the second-stage outputs low while the LO
+   is absent, so both drives rest high. The first inverter still idles near
+   its trip point, so the LO-absent supply current is about unchanged (4.18 mA
+   at tt, startup bench).
+
+2.10 A true off state delays the LO start
+   Detector versions that also switched off the first stage brought the
+   LO-absent current to 3.5 mA at tt, but the gates then needed 12 to 20 ns to
+   recover after the LO started, and the gate drift in the conversion window
+   rose to 24 to 89 mV at ss_cold. They were not kept.
+
+2.11 Gate bias at threshold cost gain
+   Biasing the gates nearer threshold lowered the overlap of the two switches
+   of a pair but raised their on-resistance by more. At 2.5 uA/um in the
+   replica the gain fell 0.6 dB at ss_cold_lowrc and 0.3 dB at tt, and at
+   1.25 uA/um by 1.2 and 0.6 dB, so the replica stays at 5 uA/um.
+
+2.12 Series switches for the idle state collapse the swing
+   A footer or header device in the first or second stage took the ss_cold
+   swing from 0.80 V to 0.33 to 0.46 V peak to peak, so none is used.
 
 3. IF load and bias
 -------------------
@@ -212,3 +252,59 @@ corner.
    The first output-side pattern matched no Z-copy device, so their noise was
    not weighted. The pattern now names M8 and M9 of each CCII, and a test holds
    it.
+
+4.3 Two-tone window opened during the start transient
+   The whole-mixer two-tone bench first opened its 160 ns window 35 ns after
+   the tones started. Across that window each quasi-floating gate of the
+   first cut moved 6.7 mV and x_p 3.5 mV (tt, -25 dBm), and the lower and
+   upper third-order products read -58.8 dBc together at -30 dBm, against
+   -82.3 and -60.2 dBc from a window at 235 to 395 ns of a longer run of the
+   same deck (plain ngspice, outside CI). The products did not grow 3 dB per
+   dB for the same reason. The window now opens at 100 ns, after the faster
+   gate of 1.8 has settled.
+
+4.4 Start-up figure blind to the self-biased nodes
+   The settling figure of the startup bench watched the output common mode
+   and both X nodes, which loops hold. It now also watches both quasi-floating
+   gates, y, nbias, pbias and the LO gate bias, and the post script names the
+   slowest node on its error stream. With the first-cut CCII the figure rose
+   from 104.8 to 303.3 ns at ff_hot, with an end drift of 1.1 mV.
+
+5. Drawn core
+-------------
+
+5.1 Via2 end caps on the quad straps (M3.c1)
+   The inner Metal3 straps of the quad ended flush with the last source and
+   drain stripe, which left the Via2 cuts without their end cap. Each strap
+   now runs 0.05 um past the last stripe.
+
+5.2 Metal2 notch at the lo_p gate bar (M2.b)
+   The lo_p line met the generator's gate bar beside a via pad and left a
+   notch of about 0.155 um. The line now covers the last pad.
+
+5.3 Magic exits 0 after a script error
+   A Tcl error stops the script but not Magic's exit status. Each script
+   writes its GDS last, and make fails when the file is missing.
+
+5.4 Resistor marks
+   Magic writes rppd and rhigh without EXTBlock and rhigh without nSD, which
+   the kit's DRC deck and LVS need. blovey/resistor_marks.py adds them to the
+   GDS after Magic writes it. R1 of the CCII is three 40 um rppd segments
+   whose marks came out 0.12 um apart (EXTB.b), so gaps under 0.31 um between
+   marks are filled.
+
+5.5 Dummies counted as devices in LVS
+   The CCII's dummy fingers first had their gates on n1 or pg, so LVS counted
+   them. Each dummy gate is now tied to its own stripe, so the device is
+   shorted and dropped.
+
+5.6 Guard rings of unequal height (CntB)
+   Abutting rings of different heights left contact bars short of the rule.
+   The mirror, M10 and M11 each have their own ring 0.8 um from the next.
+
+5.7 Wiring capacitance of the multi-finger devices
+   The extracted CCII carries 418 fF of wiring, 107 fF of it on n1, mostly
+   between the finger stripes (n1 to tail and n1 to vss). The follower loop
+   keeps 69 degrees or more at the locked corners with it (stability bench,
+   extracted CCII).
+

@@ -150,3 +150,69 @@ a bench feature where its part exists.
      - Run to 900 ns and judge the drift of the LO-period means over the last
        40 ns
      - row startup, row startup_end_drift
+
+3. Review of the first cut
+--------------------------
+
+The first transistor-level cut was reviewed after it landed, by reading its
+netlists and benches and by rerunning its decks with changed sources,
+corners and saved nodes. Its findings keep the numbers 12 to 17 that the
+review gave them. The table below gives each one with its severity, the fix and
+the row, bench or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - IIP3 near 0 dBm on transistors with 14.8 dB of gain at tt, the two
+       third-order products up to 6 dB apart
+     - serious
+     - The NMOS X device runs at a lower overdrive and the gain spread was
+       narrowed (finding 14). The bench window opens once the quasi-floating
+       gates have settled. A series resistance of 102 ohm gained only
+       0.5 dB of IIP3 for 1.2 dB of gain, so Rs stays at 75 ohm
+     - twotone bench, project row iip3_transistors at every corner, and
+       make twotone-levels (three tone levels, every locked corner)
+   * - 13
+     - The start-up row watched only the nodes that loops hold, while each
+       quasi-floating gate needed 1.4 us at ff_hot
+     - serious
+     - The settling figure watches both quasi-floating gates, y, nbias,
+       pbias and the LO gate bias. R1 is 31 kohm of rppd on 1.35 pF
+     - row startup at every corner, idle_ma printed from the settled state
+   * - 14
+     - Slow-corner LO drive: 0.66 V of gate swing at ss_cold_lowrc, both
+       switches of a pair on for 18 % of each period, 30 fF more per gate
+       line took the gain to 10.54 dB
+     - serious
+     - Each first-stage input is biased from a replica of the first
+       inverter, so the chain no longer slews at the slow corners. A gate
+       bias at threshold cost more in on-resistance than it saved in
+       overlap, so the replica keeps 5 uA/um
+     - row conversion_gain at ss_cold_lowrc with the extracted quad
+   * - 15
+     - Zx of 65.3 ohm at sf, 85 C, 1.08 V with bcs passives, the input pair
+       in triode
+     - serious
+     - Mirror load of 24 um by 0.5 um (90 mV lower Vgs) and a 40 um NMOS
+       X device
+     - make crossings, Zx of 47.4 ohm or less at every crossing with the extracted CCII
+   * - 16
+     - The first LO inverter idles near its trip point with the LO absent
+     - minor
+     - An LO-absent detector clamps the second stage so both drives rest
+       high under mismatch. The first inverter still idles near its trip
+       point, so the idle current is printed and no row limits it
+     - idle_ma printed by the startup bench after settling
+   * - 17
+     - Four schematics were typed out by scripts, a second source that
+       overwrote edits made in xschem
+     - minor
+     - The generators were retired, and the schematics are the sources
+     - review of the schematics, each device with the reason for its size
