@@ -308,3 +308,85 @@ corner.
    keeps 69 degrees or more at the locked corners with it (stability bench,
    extracted CCII).
 
+6. Crossings
+------------
+
+Each block's shortest bench was run once at the crossings of the supply,
+temperature and process ranges by ``make crossings`` (crossings/crossings.toml,
+outside CI), with the extracted quad and CCII and the other leaves as
+schematics. The ac and stability figures come from one run of those two
+benches, and the conversion and startup figures from a second run after the
+LO buffer of 2.7 to 2.12 was merged. The table gives the worst CCII of the
+two and the lower of the two CMFB margins.
+
+=================  =======  =======  ========  ========  =======  ========  ==========
+crossing           Zx       IF BW    PM ccii   PM cmfb   gain     gate      settle
+                   (ohm)    (MHz)    (deg)     (deg)     (dB)     peak (V)  (ns)
+=================  =======  =======  ========  ========  =======  ========  ==========
+ss_cold_high       26.9     355.5    71.8      73.6      15.60    1.557     133.1
+ss_hot_low         47.4     322.5    72.6      84.9      10.83    1.123     210.3
+ff_hot_low         41.9     386.1    67.9      78.2      12.91    1.178     132.9
+ff_hot_low_wcs     44.3     339.6    71.4      84.2      13.46    1.239     186.4        
+ff_cold_high       24.1     461.1    70.2      63.0      15.30    1.393     not done    
+sf_hot_low         44.8     373.1    68.4      80.6      12.38    1.234     not done    
+fs_hot_low         42.9     380.6    67.5      78.5      12.42    1.157     not done    
+sf_cold_high       26.6     359.4    71.7      73.0      15.66    1.536     not done    
+fs_cold_high       26.1     361.3    71.3      72.9      15.62    1.494     not done    
+=================  =======  =======  ========  ========  =======  ========  ==========
+
+Names give the process, the temperature (cold -40 C, hot 85 C) and the supply
+(low 1.08 V, high 1.32 V). Passives are wcs for the ss, sf-cold and fs-cold
+crossings and bcs for the others, except ff_hot_low_wcs. The gate drift across
+the conversion window stayed at 0.1 mV or less everywhere.
+
+The startup bench did not finish at five crossings. At ff_cold_high it ran
+past signoff's 60-minute limit while it shared the cores with the CI run, and
+the runs at sf_hot_low, fs_hot_low, sf_cold_high and fs_cold_high were stopped
+unfinished for lack of time. Those five cases are listed in signoff/pending.
+
+Two cases are kept as project rows on the locked corner ss_cold with ``at``:
+
+* The running gate peak misses the 1.5 V lv limit at ss_cold_high (1.557 V)
+  and sf_cold_high (1.536 V). At -40 C the switch replica puts the gate bias
+  near 1.0 V, and the coupling passes 88 % of a 1.32 V swing. A replica at a
+  quarter of its current still gave 1.507 V (LO buffer block runs), and a bias
+  nearer threshold costs gain at every corner (2.11). Row
+  lo_gate_peak_high_supply holds the case and stays on the pending list with
+  its figure. The switches' sources sit at V_Y, so the gate-to-channel voltage
+  is about 1.31 V, but the row judges the gate voltage itself.
+* ss_hot_low gives the least gain of every run, 10.83 dB, with 0.83 dB of
+  margin. Row conversion_gain_hot_low holds it.
+
+Zx at sf_hot_low fell from 65.3 ohm (first cut, schematic) to 44.8 ohm with the
+extracted CCII, and at ff_hot_low from 51.7 to 41.9 ohm (see 1.7).
+
+7. Linearity
+------------
+
+``make twotone-levels`` runs the two-tone bench at -30, -25 and -20 dBm per
+tone at every locked corner (one signoff sim run, extracted quad and CCII).
+The table gives IIP3 from the mean of both fundamentals over the mean of both
+third-order products, and the growth of those products between -30 and
+-20 dBm per dB of input. At ff_hot the -30 and -20 dBm runs ran past the
+bench's 30-minute limit while they shared the cores with the CI run, so only
+the -25 dBm figure of that CI run is given.
+
+==============  =========  =========  =========  ==============  ========
+corner          -30 dBm    -25 dBm    -20 dBm    IM3 growth      gain
+                (dBm)      (dBm)      (dBm)      (dB/dB)         (dB)
+==============  =========  =========  =========  ==============  ========
+tt              +1.98      +5.57      +1.38      3.12            14.29
+ss_cold         +1.40      +3.44      +1.30      3.02            12.56
+ss_cold_lowrc   +1.28      +4.34      +2.39      2.78            12.10
+ff_hot          not done    +5.91      not done                          
+==============  =========  =========  =========  ==============  ========
+
+Between -30 and -20 dBm the products grow close to 3 dB per dB, but at
+-25 dBm they fall 4 to 7 dB below that line at the three corners measured, so the -25 dBm
+figure of row iip3_transistors sits in a partial cancellation of third- and
+fifth-order terms. The -30 and -20 dBm runs put the intercept at +1.3 to
++2.4 dBm, short of the +2 dBm design target at most of those points. The
+-20 dBm tones swing each output about 0.45 V, near the headroom at 1.08 V. The
+IIP3 row of the specification is judged on the model, whose bench is not built
+yet.
+
