@@ -14,7 +14,7 @@ MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN      := switch_quad ccii
 LAYOUTS    := $(patsubst %,build/layout/%.gds,$(DRAWN))
 
-.PHONY: all netlists layout kit-rules setup sim bench test check crossings twotone-levels clean
+.PHONY: all netlists layout kit-rules setup sim bench test check crossings twotone-levels model-compare clean
 
 all: netlists
 
@@ -98,6 +98,13 @@ twotone-levels: netlists layout
 	@mkdir -p build
 	signoff sim $(MAINCONFIG) twotone --corner tt,ss_cold,ss_cold_lowrc,ff_hot --at rf_dbm=-30,-25,-20 \
 	    -j $(JOBS) --out build/signoff/twotone_levels 2>&1 | tee build/twotone_levels.log; \
+	exit $${PIPESTATUS[0]}
+
+# the model bench beside the transistor two-tone bench at every locked corner
+model-compare: netlists layout
+	@mkdir -p build
+	signoff sim $(MAINCONFIG) model twotone --corner tt,ss_cold,ss_cold_lowrc,ff_hot \
+	    -j $(JOBS) --out build/signoff/model_compare 2>&1 | tee build/model_compare.log; \
 	exit $${PIPESTATUS[0]}
 
 clean:

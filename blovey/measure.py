@@ -33,14 +33,20 @@ def window(time, values, start, stop):
     return time[first:first + count], values[first:first + count]
 
 
-def tone_amplitude(time, values, frequency, start, stop):
-    """Peak amplitude of one tone by a single-bin DFT over a coherent window."""
+def tone_phasor(time, values, frequency, start, stop):
+    """Complex peak amplitude of one tone, cosine phase at time zero, by a
+    single-bin DFT over a coherent window."""
     periods = (stop - start) * frequency
     if abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
         raise MeasureError(f"window holds {periods:.4f} periods of {frequency:g} Hz, not a whole number")
     time, values = window(time, values, start, stop)
-    phasor = np.exp(-2j * math.pi * frequency * (time - start))
-    return 2.0 * abs(np.sum(values * phasor)) / len(values)
+    phasor = np.exp(-2j * math.pi * frequency * time)
+    return complex(2.0 * np.sum(values * phasor) / len(values))
+
+
+def tone_amplitude(time, values, frequency, start, stop):
+    """Peak amplitude of one tone by a single-bin DFT over a coherent window."""
+    return abs(tone_phasor(time, values, frequency, start, stop))
 
 
 def mean(time, values, start, stop):

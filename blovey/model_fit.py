@@ -1,0 +1,136 @@
+# =============================================================================
+# model_fit.py            Parameters of the real-number model from block records
+# =============================================================================
+# Pure functions on phasors and sweeps, so that each can be tested on
+# synthetic records. blovey.model_bench feeds them the block simulations.
+
+import math
+
+import numpy as np
+
+from blovey import measure
+from blovey.measure import MeasureError
+
+# IF tones of the two-tone runs and their third-order products
+TONES = (25e6, 31.25e6)
+PRODUCTS = (2 * TONES[0] - TONES[1], 2 * TONES[1] - TONES[0])
+
+# parameters that the model reads, in the order the file lists them
+PARAMETERS = ("zin_re_ohm", "zin_im_ohm", "gc_s", "g3_s_per_v2", "r1_ohm", "r3_ohm_per_a2", "fp_hz")
+
+
+# -----------------------------------------------------------------------------
+# Memoryless cubic y = a x + c x^3 from one two-tone record
+# -----------------------------------------------------------------------------
+
+def two_tone_phasors(time, values, start, stop):
+    """Phasors of both tones and both third-order products of a record."""
+    tones = [measure.tone_phasor(time, values, frequency, start, stop) for frequency in TONES]
+    products = [measure.tone_phasor(time, values, frequency, start, stop) for frequency in PRODUCTS]
+    return tones, products
+
+
+def cubic(inputs, outputs, products):
+    """Linear gain a and cubic c of y = a x + c x^3 from two-tone phasors.
+
+    inputs are the phasors of x at the two tones, outputs those of y, and
+    products those of y at 2 f1 - f2 and 2 f2 - f1. For x = X1 + X2 (each a
+    cosine of its phasor), y holds (3/4) c X1^2 conj(X2) at 2 f1 - f2 and
+    a X1 + c (3/4 |X1|^2 + 3/2 |X2|^2) X1 at f1. Returns (a, c, quadrature_deg):
+    a positive, c signed, and how far c's phase stands from a's (0 or 180 for
+    a memoryless stage).
+    """
+    x1, x2 = (complex(value) for value in inputs)
+    y1, y2 = (complex(value) for value in outputs)
+    low, high = (complex(value) for value in products)
+    if min(abs(x1), abs(x2)) <= 1e-3 * max(abs(x1), abs(x2)) or min(abs(y1), abs(y2)) <= 0:
+        raise MeasureError("a tone is missing from the two-tone record")
+
+    # a product 160 dB under the tones is arithmetic noise, not a measurement
+    if min(abs(low), abs(high)) < 1e-8 * max(abs(y1), abs(y2)):
+        raise MeasureError("a third-order product is not resolved in the two-tone record")
+
+    # A stage with memory (a bias node whose corner lies near f2 - f1) turns
+    # the two products in opposite senses, so their complex mean would lose
+    # size. c keeps the mean size of both and the sign of their in-phase part.
+    each = ((4 / 3) * low / (x1 ** 2 * x2.conjugate()), (4 / 3) * high / (x2 ** 2 * x1.conjugate()))
+    c = (each[0] + each[1]) / 2
+    a = ((y1 / x1 - c * (0.75 * abs(x1) ** 2 + 1.5 * abs(x2) ** 2))
+         + (y2 / x2 - c * (0.75 * abs(x2) ** 2 + 1.5 * abs(x1) ** 2))) / 2
+    if abs(a) <= 0:
+        raise MeasureError("the linear gain of the two-tone record is zero")
+    relative = c / a
+    angle = abs(math.degrees(math.atan2(relative.imag, relative.real)))
+    sign = 1.0 if relative.real >= 0 else -1.0
+    size = (abs(each[0]) + abs(each[1])) / 2
+    return abs(a), sign * size, min(angle, 180 - angle)
+
+
+# -----------------------------------------------------------------------------
+# Single IF pole from an ac sweep
+# -----------------------------------------------------------------------------
+
+def single_pole(frequency, response, at):
+    """Magnitude at frequency at, referred to DC by one pole, and that pole.
+
+    The pole is the -3 dB frequency against the lowest swept point. The
+    magnitude at at is divided by the pole's own roll-off there, so that
+    r1 / sqrt(1 + (f / fp)^2) gives it back.
+    """
+    pole = measure.bandwidth(frequency, response)
+    magnitude = abs(measure.value_at(frequency, response, at))
+    return magnitude * math.sqrt(1 + (at / pole) ** 2), pole
+
+
+# -----------------------------------------------------------------------------
+# Intercept, parameter file
+# -----------------------------------------------------------------------------
+
+def available_dbm(emf_amplitude, source_ohms=100.0):
+    """Available power of one tone of peak EMF amplitude from a source."""
+    if emf_amplitude <= 0:
+        raise MeasureError("tone amplitude must be positive")
+    return 10 * math.log10(emf_amplitude ** 2 / (8 * source_ohms) / 1e-3)
+
+
+def iip3_dbm(tone_dbm, fundamentals, products):
+    """Input intercept from the means of both fundamentals and both products."""
+    fundamental = float(np.mean(np.abs(fundamentals)))
+    product = float(np.mean(np.abs(products)))
+    if fundamental <= 0 or product <= 0:
+        raise MeasureError("a tone or product is missing")
+    if product < 1e-8 * fundamental:
+        raise MeasureError("a third-order product is not resolved in the record")
+    return tone_dbm + 10 * math.log10(fundamental / product)
+
+
+def write_parameters(path, values):
+    """Parameter file of the model: one 'name value' pair a line."""
+    missing = [name for name in PARAMETERS if name not in values]
+    if missing:
+        raise MeasureError(f"no value for {', '.join(missing)}")
+    lines = []
+    for name in PARAMETERS:
+        value = float(values[name])
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        lines.append(f"{name} {value:.9e}\n")
+    with open(path, "w") as handle:
+        handle.writelines(lines)
+
+
+def read_parameters(path):
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if len(fields) != 2:
+                raise MeasureError(f"{path}:{number}: not a 'name value' line")
+            try:
+                values[fields[0]] = float(fields[1])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: {fields[1]} is not a number") from None
+    missing = [name for name in PARAMETERS if name not in values]
+    if missing:
+        raise MeasureError(f"{path} holds no {', '.join(missing)}")
+    return values
