@@ -14,7 +14,7 @@ MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN      := switch_quad ccii
 LAYOUTS    := $(patsubst %,build/layout/%.gds,$(DRAWN))
 
-.PHONY: all netlists layout kit-rules setup sim bench test check crossings twotone-levels clean
+.PHONY: all netlists layout kit-rules setup sim bench test check crossings twotone-levels plots clean
 
 all: netlists
 
@@ -99,6 +99,24 @@ twotone-levels: netlists layout
 	signoff sim $(MAINCONFIG) twotone --corner tt,ss_cold,ss_cold_lowrc,ff_hot --at rf_dbm=-30,-25,-20 \
 	    -j $(JOBS) --out build/signoff/twotone_levels 2>&1 | tee build/twotone_levels.log; \
 	exit $${PIPESTATUS[0]}
+
+# -----------------------------------------------------------------------------
+# Datasheet plots
+# -----------------------------------------------------------------------------
+
+# PLOTS names a subset (make plots PLOTS="if_response layout"), and every plot
+# named needs its input. matplotlib is installed by this target only, because
+# CI draws no plots.
+VALUES  ?= build/signoff/blovey/spec/values.csv
+AC      ?= build/signoff/plots_ac/spec/ac
+TWOTONE ?= build/signoff/twotone_levels/spec/twotone/tt_rf_dbm_-25.0/twotone.raw
+PLOTS   ?=
+plots: layout
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib numpy klayout
+	@mkdir -p doc/plots
+	$(PYTHON) -m blovey.plots $(PLOTS) --values $(VALUES) --ac $(AC) --twotone $(TWOTONE) \
+	    --layout build/layout --layer-properties $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
+	    --out doc/plots
 
 clean:
 	rm -rf build

@@ -1,0 +1,51 @@
+.. ============================================================================
+.. README.rst              Datasheet plots and the runs behind them
+.. ============================================================================
+
+Blovey datasheet plots
+======================
+
+The PNG files in this folder are generated files. They are drawn by
+blovey/plots.py through ``make plots`` and are never edited by hand. The
+simulated plots come from ``signoff sim`` runs on the extracted core, in which
+switch_quad and ccii are simulated from their extracted layouts and the LO
+buffer, IF load and bias from their schematics. The layout pictures are
+rendered by KLayout from the GDS that ``make layout`` writes, in the kit's
+layer colours.
+
+1. Sources
+----------
+
+Each plot was made from the run given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - File
+     - Content
+     - Run
+   * - if_response.png
+     - Differential IF transimpedance for 1 A injected into the X nodes, quad
+       held with no LO buffer, at tt, ss_cold, ss_cold_lowrc and ff_hot
+     - ``signoff sim signoff/blovey.toml ac --corner
+       tt,ss_cold,ss_cold_lowrc,ff_hot --out build/signoff/plots_ac``
+   * - twotone_spectrum.png
+     - Differential output spectrum of the whole mixer with two -25 dBm tones
+       at tt, over the 160 ns window that opens at 100 ns
+     - ``make twotone-levels``, run folder ``tt_rf_dbm_-25.0``
+   * - layout_switch_quad.png, layout_ccii.png
+     - The drawn cells
+     - ``make layout``
+
+These four files were drawn by
+``make plots PLOTS="if_response twotone_spectrum layout"``.
+
+2. Conversion gain
+------------------
+
+conversion_gain.png shows the transistor-level gain at the four corners
+against the 10 dB limit, together with the real-number model's gain when the
+table holds model_agreement rows. It is drawn by
+``make plots PLOTS=conversion_gain`` from the values.csv of
+``signoff run signoff/blovey.toml`` and is added once that run exists.

@@ -75,7 +75,7 @@ make sim      # main job: the whole mixer converting at the typical corner
 make check    # set-up, netlists, layouts, tests, kit rules, then signoff run on every configuration in signoff/
 ```
 
-`make test` runs the Python tests alone, `make layout` writes the drawn cells' GDS into build/layout, and `make bench BENCH=ac CORNER=ss_cold` runs one bench at one corner while designing. Two recorded sweeps stay outside CI: `make crossings` runs the shortest benches at the crossings of the supply, temperature and process ranges (crossings/crossings.toml), and `make twotone-levels` runs the two-tone bench at three tone levels at every locked corner. Their results are in doc/design_notes.rst.
+`make test` runs the Python tests alone, `make layout` writes the drawn cells' GDS into build/layout, and `make bench BENCH=ac CORNER=ss_cold` runs one bench at one corner while designing. Two recorded sweeps stay outside CI: `make crossings` runs the shortest benches at the crossings of the supply, temperature and process ranges (crossings/crossings.toml), and `make twotone-levels` runs the two-tone bench at three tone levels at every locked corner. Their results are in doc/design_notes.rst. `make plots` draws the datasheet plots into doc/plots from sign-off runs and the drawn cells (doc/plots/README.rst).
 
 ## Contents
 
@@ -87,8 +87,8 @@ The table below lists where each part lives.
 | `netlist/blovey.spice` | top level, hand-written: RF coupling, the leaves, the loop joins and estimated wire loads on the top-level nets |
 | `layout/` | Magic Tcl scripts that draw switch_quad and ccii from the kit's device generators |
 | `benches/` | ngspice decks: conversion, twotone, ac, stability, offset, noise, startup, and the block benches quad_ron and ccii_zx |
-| `blovey/` | Python: raw-file reader, DFT tone amplitude, two-tone intercept, power, bandwidth, impedance, loop gain and phase margin, settling, noise figure, resistor marks for the GDS, and the kit-rule measurement |
+| `blovey/` | Python: raw-file reader, DFT tone amplitude, two-tone intercept, power, bandwidth, impedance, loop gain and phase margin, settling, noise figure, resistor marks for the GDS, the kit-rule measurement and the datasheet plots |
 | `tests/` | pytest tests on records and layouts with known answers, and the planted faults in tests/faults |
 | `signoff/` | sign-off configurations (blovey, switch_quad, ccii), the locked limits copy and the pending list |
 | `crossings/` | configuration of the crossing corners, kept outside signoff/ so that CI does not run it |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes and the generated datasheet plots in doc/plots |
