@@ -61,14 +61,14 @@ C {devices/lab_pin.sym} 1120 -800 0 0 {name=l28 sig_type=std_logic lab=stage2_p}
 C {devices/lab_pin.sym} 1160 -770 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1160 -800 0 1 {name=l30 sig_type=std_logic lab=vss}
 T {30 ps edges into 110 fF at tt} 1200 -810 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 -920 0 0 {name=C12 model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 -920 0 0 {name=C12 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -950 0 1 {name=l31 sig_type=std_logic lab=lo_p}
 C {devices/lab_pin.sym} 1500 -890 0 1 {name=l32 sig_type=std_logic lab=drive_p}
-T {0.8 pF, 88 % of swing on gate} 1560 -930 0 0 0.25 0.25 {}
+T {0.3 pF: 1.48 V gate peak at ss, -40 C, 1.32 V} 1560 -930 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 1500 -720 0 0 {name=R13 w=0.5e-6 l=0.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1500 -750 0 1 {name=l33 sig_type=std_logic lab=lo_p}
 C {devices/lab_pin.sym} 1500 -690 0 1 {name=l34 sig_type=std_logic lab=gate_bias}
-T {3 kohm, 2.7 ns gate bias recovery} 1560 -730 0 0 0.25 0.25 {}
+T {3 kohm, 1.2 ns gate bias recovery} 1560 -730 0 0 0.25 0.25 {}
 T {lo_n phase} 0 -480 0 0 0.3 0.3 {}
 T {fed from lop, three inversions} 200 -480 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 40 -360 0 0 {name=C21 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
@@ -115,14 +115,14 @@ C {devices/lab_pin.sym} 1120 -240 0 0 {name=l62 sig_type=std_logic lab=stage2_n}
 C {devices/lab_pin.sym} 1160 -210 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1160 -240 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {30 ps edges into 110 fF at tt} 1200 -250 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 -360 0 0 {name=C22 model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 -360 0 0 {name=C22 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -390 0 1 {name=l65 sig_type=std_logic lab=lo_n}
 C {devices/lab_pin.sym} 1500 -330 0 1 {name=l66 sig_type=std_logic lab=drive_n}
-T {0.8 pF, 88 % of swing on gate} 1560 -370 0 0 0.25 0.25 {}
+T {0.3 pF: 1.48 V gate peak at ss, -40 C, 1.32 V} 1560 -370 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 1500 -160 0 0 {name=R23 w=0.5e-6 l=0.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1500 -190 0 1 {name=l67 sig_type=std_logic lab=lo_n}
 C {devices/lab_pin.sym} 1500 -130 0 1 {name=l68 sig_type=std_logic lab=gate_bias}
-T {3 kohm, 2.7 ns gate bias recovery} 1560 -170 0 0 0.25 0.25 {}
+T {3 kohm, 1.2 ns gate bias recovery} 1560 -170 0 0 0.25 0.25 {}
 T {gate bias replica} 0 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 220 0 0 {name=M1 l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 190 0 1 {name=l69 sig_type=std_logic lab=vdd}
