@@ -198,6 +198,24 @@ corner.
    A footer or header device in the first or second stage took the ss_cold
    swing from 0.80 V to 0.33 to 0.46 V peak to peak, so none is used.
 
+2.13 Running gate peak over 1.5 V at ss, -40 C, 1.32 V
+   At ss_cold_high (crossings run) the running gate peak was 1.557 V. The
+   replica puts the gate bias near 1.0 V there, and the 0.8 pF output
+   coupling passed 88 % of a 1.32 V swing onto the gate. Three attempts were
+   run on the row lo_gate_peak_high_supply (conversion bench, extracted core).
+
+   ==  ===============================  ==========  ==================================
+   no  change                           gate peak   gain cost
+   ==  ===============================  ==========  ==================================
+   1   replica at a quarter current     1.507 V     LO buffer block runs only, see 2.11
+   2   coupling 0.8 to 0.45 pF          1.518 V     10.69 dB at ss_cold and 85 C
+   3   coupling 0.8 to 0.3 pF           1.481 V     10.55 dB at ss_cold and 85 C
+   ==  ===============================  ==========  ==================================
+
+   The third is kept. It lowered the gain by 0.35 dB at tt (13.996 dB) and at
+   ss_cold_lowrc (11.77 dB), and the power at tt to 6.98 mW, in the same
+   runs. The gate-bias recovery time constant fell from 2.7 ns to 1.2 ns.
+
 3. IF load and bias
 -------------------
 
@@ -351,9 +369,9 @@ Two cases are kept as project rows on the locked corner ss_cold with ``at``:
   near 1.0 V, and the coupling passes 88 % of a 1.32 V swing. A replica at a
   quarter of its current still gave 1.507 V (LO buffer block runs), and a bias
   nearer threshold costs gain at every corner (2.11). Row
-  lo_gate_peak_high_supply holds the case and stays on the pending list with
-  its figure. The switches' sources sit at V_Y, so the gate-to-channel voltage
-  is about 1.31 V, but the row judges the gate voltage itself.
+  lo_gate_peak_high_supply holds the case. A 0.3 pF output coupling (2.13)
+  brought it to 1.481 V. The crossings were not run again after that change,
+  so the table above and sf_cold_high keep the 0.8 pF figures.
 * ss_hot_low gives the least gain of every run, 10.83 dB, with 0.83 dB of
   margin. Row conversion_gain_hot_low holds it.
 
@@ -387,6 +405,72 @@ figure of row iip3_transistors sits in a partial cancellation of third- and
 fifth-order terms. The -30 and -20 dBm runs put the intercept at +1.3 to
 +2.4 dBm, short of the +2 dBm design target at most of those points. The
 -20 dBm tones swing each output about 0.45 V, near the headroom at 1.08 V. The
-IIP3 row of the specification is judged on the model, whose bench is not built
-yet.
+IIP3 row of the specification is judged on the model (section 8). These runs
+were made with the 0.8 pF gate coupling of the LO buffer, before 2.13.
 
+
+8. Model
+--------
+
+8.1 Held two-tone window read the charging of the widened Crf
+   With Crf widened 221 times, the held front end charges through the source
+   with a time constant near 40 ns. A window from 40 to 200 ns read the tail
+   as third-order products: g3 was +0.047 A/V^3 at 55 degrees from the
+   linear term and grew 1 dB per dB of drive (model bench, tt). Windows
+   moved later converged after 280 ns to -0.0023 A/V^3 at about 30 degrees.
+   The held runs now open their window at 300 ns.
+
+8.2 The complex mean of the two products lost the transimpedance cubic
+   In the held CCII and IF load run the two products turned about 110
+   degrees in opposite senses from the linear term, as a node with memory
+   near f2 - f1 turns them, so their complex mean lost about 8 dB. The
+   model then gave IIP3 of +5.4 to +8.3 dBm, up to 3.7 dB above the
+   transistors (model bench, four corners, 0.8 pF gate coupling). The fit
+   now keeps the mean size of both products with the sign of their in-phase
+   part, and the model gives +4.7 to +6.2 dBm in the CI run of c1f390a.
+
+8.3 Held drive at the running port voltage
+   The held path passes about pi/2 times the running Gc (0.6 to 1.9 dB under
+   2/pi over the corners), so at equal port voltage its X nodes carry more
+   current than the running mixer's. The held tones are now set so that the
+   X current per tone equals the running one at -25 dBm, within 0.5 dB, and
+   G3 is referred to the running port voltage by (Gc / g1)^3. The held cubic
+   was the same at both drive levels within 2 %.
+
+8.4 Model against the transistor two-tone bench
+   The table gives IIP3 from two -25 dBm tones, from the model bench and the
+   twotone bench of the CI run of commit c1f390a, and the -30 and -20 dBm
+   transistor figures of section 7 (made with the 0.8 pF gate coupling).
+
+   ==============  ========  ===========  ==========  ===========  ===========
+   corner          model     transistors  difference  transistors  transistors
+                   (dBm)     -25 dBm      (dB)        -30 dBm      -20 dBm
+   ==============  ========  ===========  ==========  ===========  ===========
+   tt              +5.43     +5.77        -0.34       +1.98        +1.38
+   ss_cold         +4.71     +3.17        +1.54       +1.40        +1.30
+   ss_cold_lowrc   +6.22     +3.83        +2.39       +1.28        +2.39
+   ff_hot          +5.65     +6.12        -0.47       not done     not done
+   ==============  ========  ===========  ==========  ===========  ===========
+
+   At ss_cold_lowrc the model is 2.39 dB above the transistors, beyond 2 dB,
+   and the case is listed in signoff/pending as model_iip3_fidelity. It is
+   not mended. The transistors' upper product is 3.5 to 7 dB above the lower
+   one at every corner, so a second-order product reaches the output through
+   a node with memory, most likely the quasi-floating gate whose corner lies
+   near f2 - f1. A memoryless cubic gives two equal products and cannot
+   follow it. Against the -30 and -20 dBm transistor runs the model is 3 to
+   5 dB high, because the transistors' -25 dBm products sit in a partial
+   cancellation.
+
+8.5 A load fault that the model catches
+   The IF load resistors at twice their length raise the transimpedance by
+   about half, and the output cubic with it. In the CI run of commit c1f390a
+   the model's IIP3 fell to -0.28 dBm at tt and at most +1.33 dBm over the
+   corners, so row iip3 catches it at tt alone. Duplicating the 24 Z-copy
+   fingers that drain on z in the extracted CCII raised the transimpedance by
+   2.5 dB and lowered the model's IIP3 at tt by 3.3 dB (held runs with the
+   tt front end kept), but a real copy-ratio slip needs the drawn CCII
+   redrawn, so the load slip was chosen. An R1 of the quasi-floating gate at a tenth of its length
+   raised the model's IIP3 at tt to +25 dBm (held runs with the tt front end
+   kept), because the transimpedance cubic changed sign and cancelled the
+   front end's, so it was not used.

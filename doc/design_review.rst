@@ -81,12 +81,12 @@ severity, the fix, and the bench or row that covers it in this project.
      - Model front end missed Crf, Zx and reradiation loss
      - serious
      - Gc measured as IF current into X over RF-port voltage at the real LO
-     - row model_agreement, pending with the model
+     - model bench (benches/model/front.sp), row model_agreement
    * - 11
      - Model cubic from a DC sweep that clips
      - serious
      - Cubic terms from two-tone transients at 25 and 30 MHz
-     - row iip3, pending with the model
+     - model bench (benches/model/held.sp and tia.sp), row iip3
    * - 12
      - Noise estimate saw Crf as kilohms at 25 MHz
      - minor
@@ -124,7 +124,8 @@ a bench feature where its part exists.
        25 MHz, so the switch distortion vanishes from the model's IIP3
      - The G3 run must use the scaled Crf and match the linear port-to-X
        current of the 5.525 GHz path
-     - model bench, not built yet (pending key model)
+     - model bench: held.sp with crf_scale=221, X current matched to the
+       running one within 0.5 dB, or the bench fails
    * - 2
      - An LO start from an idle state with one final inverter low drives one
        gate pair towards 1.8 V

@@ -38,14 +38,17 @@ Each plot was made from the run given in the table below.
      - The drawn cells
      - ``make layout``
 
-These four files were drawn by
+The two-tone run was made before the LO buffer's gate coupling was lowered
+from 0.8 pF to 0.3 pF. The ac bench holds the quad and leaves the LO buffer
+out, so that change does not reach it. These four files were drawn by
 ``make plots PLOTS="if_response twotone_spectrum layout"``.
 
 2. Conversion gain
 ------------------
 
-conversion_gain.png shows the transistor-level gain at the four corners
-against the 10 dB limit, together with the real-number model's gain when the
-table holds model_agreement rows. It is drawn by
-``make plots PLOTS=conversion_gain`` from the values.csv of
-``signoff run signoff/blovey.toml`` and is added once that run exists.
+conversion_gain.png shows the conversion gain on transistors at the four
+corners against the 10 dB limit, together with the real-number model's gain
+(transistor gain plus model_agreement). It was drawn by
+``python3 -m blovey.plots conversion_gain --values VALUES --out doc/plots``
+from the values.csv of ``signoff run signoff/blovey.toml`` in the CI run of
+commit c1f390a, with the switching quad and both CCIIs extracted.

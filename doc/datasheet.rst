@@ -1,0 +1,443 @@
+.. ============================================================================
+.. datasheet.rst           Blovey 5.5 GHz passive mixer datasheet
+.. ============================================================================
+
+Blovey datasheet
+================
+
+1. Design
+---------
+
+Blovey is a 5.5 GHz double-balanced passive downconversion mixer for the
+5 GHz WLAN receive path of an access-point chip. It converts a 5.525 GHz RF
+tone to a 25 MHz IF and is built in IHP SG13G2 on sg13_lv devices at 1.2 V
+(1.08 to 1.32 V, -40 to 85 C).
+
+The RF port voltage drives a current through a 1 pF cap_cmim (Crf) and a
+75 ohm rppd (Rs) on each side into an NMOS switching quad. The quad commutates
+that current into the X nodes of two CCII+ current conveyors, which hold the
+X nodes at a low-impedance virtual ground near 0.25 V and copy the current to
+their Z outputs with a ratio of 2.5. An rppd load with common-mode feedback
+turns the Z currents into the IF voltage. An inverter-chain LO buffer drives
+the quad gates through coupling capacitors around a replica bias, and a
+mirror bank fed by a 20 uA reference biases every block and sets the Y node.
+
+::
+
+                lop   lon
+                 |     |
+           +-----v-----v-----+  lo_p, lo_n (AC coupled, replica biased)
+           |    lo_buffer    |----------------+
+           +-----------------+                |
+   rfp --||-- Rs --+                   +-----v-------+ x_p  +------+ z_p  +---------+
+         Crf       +------------------>| switch_quad |----->| ccii |----->|         |--> ifp
+   rfn --||-- Rs --+                   |             |----->| ccii |----->| if_load |--> ifn
+                                       +-------------+ x_n  +--^---+ z_n  +----^----+
+                                                               | y, bias       | bias
+                                      iref --->  +-------------+---------------+--+
+                                                 |             bias               |
+                                                 +--------------------------------+
+
+The blocks are listed in the table below.
+
+=============  ==================================================================
+block          content
+=============  ==================================================================
+lo_buffer      per phase an AC-coupled input, a first inverter biased at its
+               trip point by a shared replica, two tapered inverters and a
+               0.3 pF coupling onto the quad gate, biased through 3 kohm from
+               a switch replica at 5 uA/um; an LO-absent detector
+switch_quad    four sg13_lv_nmos, 16 um by 0.13 um, drawn
+ccii           PMOS input pair with an NMOS mirror load, a Miller-compensated
+               class-AB X stage (NMOS 40 um, PMOS 50 um on a quasi-floating
+               gate), Z copies at 2.5 times the X devices, drawn
+if_load        750 ohm rppd from each Z node to a centre node, a fixed and a
+               trimmed PMOS current into the centre node, and a PMOS-input
+               common-mode amplifier on rppd dividers
+bias           reference mirror, pbias and nbias lines, the Y node on an
+               11.9 kohm rppd, bypass capacitors
+=============  ==================================================================
+
+The leaf cells are xschem schematics in xschem/. The top level
+(netlist/blovey.spice) is a hand-written SPICE subcircuit, and the switching
+quad and the CCII are drawn by Magic scripts in layout/.
+
+2. Ports
+--------
+
+The subcircuit blovey has the pins below.
+
+=======  =========  ==========================================================
+pin      direction  function
+=======  =========  ==========================================================
+rfp      input      RF input, positive, 100 ohm differential source
+rfn      input      RF input, negative
+lop      input      LO input, positive, 0 dBm from 100 ohm differential
+lon      input      LO input, negative
+ifp      output     IF output, positive, common mode near vdd/2
+ifn      output     IF output, negative
+iref     input      20 uA reference current into the pin, from vdd
+vdd      supply     1.08 to 1.32 V
+vss      supply     ground
+=======  =========  ==========================================================
+
+3. Operating conditions
+-----------------------
+
+Every figure in this datasheet is taken under the conditions below.
+
+======================  ======================================================
+condition               value
+======================  ======================================================
+supply                  1.2 V, 1.08 to 1.32 V
+temperature             -40 to 85 C
+RF                      5.525 GHz, -30 dBm available from 100 ohm
+                        differential (two -25 dBm tones for IIP3)
+LO                      5.5 GHz, 0 dBm available from 100 ohm differential,
+                        trapezoid with 25 ps edges and 50 % duty
+IF load                 0.5 pF differential
+reference               20 uA from vdd
+======================  ======================================================
+
+The four corners of the sign-off run are listed below. All dBm figures are
+available power from the 100 ohm differential source.
+
+=============  =======  ======  =======  ===================
+corner         process  supply  temp     passives (R, C, HBT)
+=============  =======  ======  =======  ===================
+tt             tt       1.2 V   27 C     typical
+ss_cold        ss       1.08 V  -40 C    wcs
+ss_cold_lowrc  ss       1.08 V  -40 C    bcs
+ff_hot         ff       1.32 V  85 C     bcs
+=============  =======  ======  =======  ===================
+
+4. Results
+----------
+
+Every figure in this section comes from one run of ``bash .ci/run`` on a
+clean clone of commit c1f390a, that is ``signoff run signoff/blovey.toml``
+with the switching quad and both CCIIs simulated from their extracted
+layouts (capacitance only) and the LO buffer, IF load and bias from their
+schematics with estimated wire loads. IIP3 and the model's gain error come
+from the real-number model with parameters extracted in the same run. The
+specification's rows are given below.
+
+=======================================  ===========  =========  =========  =============  =========  ==============
+row                                      limit        tt         ss_cold    ss_cold_lowrc  ff_hot     source
+=======================================  ===========  =========  =========  =============  =========  ==============
+conversion gain, -30 dBm, 25 MHz         >= 10 dB     14.00      12.30      11.77          13.96      extracted core
+IF -3 dB bandwidth, quad held (MHz)      >= 150 MHz   390.2      335.2      424.8          400.4      extracted core
+X-node impedance at 25 MHz (ohm)         <= 60 ohm    34.4       30.1       28.4           38.5       extracted core
+phase margin, each CCII loop (deg)       >= 55 deg    70.7       75.0       71.3           69.0       extracted core
+phase margin, CMFB loop (deg)            >= 55 deg    76.8       79.4       71.1           73.2       extracted core
+start-up settling (ns)                   <= 300 ns    124.0      232.4      195.9          156.2      extracted core
+output offset, mean +/- 3 sigma (mV)     +/- 100 mV   -44.0                                           extracted core,
+                                                      to 38.3                                         30 samples
+supply power, LO buffer included (mW)    <= 7.5 mW    6.98                                            extracted core
+IIP3 (dBm)                               >= 0 dBm     +5.43      +4.71      +6.22          +5.65      model
+model gain minus transistor gain (dB)    +/- 1 dB     +0.017     -0.025     -0.021         +0.001     model
+DSB NF, estimate, stretch (dB)           <= 25 dB     16.7       17.3       16.9           16.7       extracted core,
+                                                                                                      estimate
+LO component at the IF output (stretch)  <= 2 mV      0.00004                                         extracted core
+=======================================  ===========  =========  =========  =============  =========  ==============
+
+The CMFB margin is the lower of two loads, 0.5 pF across the outputs and
+1 pF from each output to ground. Every row is met. The gain spreads 2.2 dB
+over the corners, and the lowest gain of every run is
+10.55 dB at ss, 85 C and 1.08 V (row conversion_gain_hot_low).
+
+.. image:: plots/conversion_gain.png
+
+The project's own rows in the same run are given below.
+
+=========================================  ==========  =========  =========  =============  =========
+row                                        limit       tt         ss_cold    ss_cold_lowrc  ff_hot
+=========================================  ==========  =========  =========  =============  =========
+IIP3 on transistors, two -25 dBm tones     >= 0 dBm    +5.77      +3.17      +3.83          +6.12
+quad gate peak, supply ramp and LO start   <= 1.5 V    1.299      1.181      1.136          1.213
+quad gate peak, LO running                 <= 1.5 V    1.299      1.176      1.123          1.213
+the same at 1.32 V (ss_cold only)          <= 1.5 V               1.481
+conversion gain at 85 C (ss_cold only)     >= 10 dB               10.55
+end drift of the start-up run (mV)         <= 0.5 mV   0.0001     0.017      0.002          0.002
+gate average move, conversion (mV)         <= 10 mV    0.013      0.031      0.031          0.017
+=========================================  ==========  =========  =========  =============  =========
+
+The move of each gate's average across the offset window was 0.06 mV in
+that run, which signoff refused as lacking its unit's prefix. The offset
+bench now lists it as printed as is (commit 1f58db8).
+
+Further figures of the same run at the four corners are given below.
+
+=============================================  =========  =========  =============  =========
+figure                                         tt         ss_cold    ss_cold_lowrc  ff_hot
+=============================================  =========  =========  =============  =========
+X-to-output transimpedance at 25 MHz (kohm)    2.94       3.04       2.69           2.84
+CCII loop unity-gain frequency (MHz)           258.5      306.8      294.7          224.6
+CMFB loop unity-gain frequency (MHz)           8.5        9.1        11.5           8.6
+IF output common mode (V)                      0.599      0.539      0.538          0.658
+supply current, LO absent (mA)                 3.76       2.74       2.89           5.54
+=============================================  =========  =========  =============  =========
+
+.. image:: plots/if_response.png
+
+The IF response plot was drawn from an ac run of the same benches before the
+LO buffer's 0.3 pF change, which the held-quad ac bench does not contain.
+
+5. Low-voltage design choices
+-----------------------------
+
+5.1 CCII headroom at 1.08 V
+   The Y node, and with it both X nodes and the RF nodes behind Crf, sits at
+   0.25 V, set by 20 uA into an 11.9 kohm rppd. This low level lets a PMOS
+   input pair work at 1.08 V. The pair's drains sit at the Vgs of the NMOS
+   mirror load, so the load is short and wide (24 um by 0.5 um), which keeps
+   its Vgs low and leaves the pair about 0.2 V of drain room when hot at
+   1.08 V. The X stage is a common-source push-pull pair. The NMOS X device
+   (40 um by 0.3 um) is driven directly by the mirror output at low
+   overdrive. The PMOS X device (50 um by 0.3 um) is driven through a
+   quasi-floating gate, a 1.35 pF cap_cmim from the first-stage output and a
+   31 kohm rppd from a bias replica, which sets 250 uA of quiescent current
+   at DC and passes the full drive above a few MHz. No device is stacked
+   between the rails in the X stage, so both devices keep their saturation
+   margin at 1.08 V. The Z copies repeat the X devices at a ratio of 2.5
+   with common-centroid arrays in the drawn cell. The follower loop is
+   compensated by a 0.87 pF Miller capacitor with a 1.3 kohm nulling
+   resistor.
+
+5.2 Switches and LO drive
+   Each switch is 16 um by 0.13 um. The minimum length gives the least gate
+   charge for the LO buffer, and the width puts the on-resistance near
+   40 ohm at half-supply overdrive, small against the 75 ohm Rs and the
+   29 ohm of Crf at 5.5 GHz. The gates are AC-coupled from the last inverter
+   of each LO chain through 0.3 pF and biased through 3 kohm from a switch
+   replica that runs at 5 uA/um with its source at a copy of V_Y, so the
+   switches see the same overdrive at every corner. A bias nearer threshold
+   reduces the overlap of a pair but raises the on-resistance by more. The
+   0.3 pF coupling holds the running gate peak under the 1.5 V limit of the
+   lv devices at ss, -40 C and 1.32 V (1.48 V in section 4), at a cost of
+   about 0.35 dB of gain against 0.8 pF. The first inverter of each chain is
+   held at its trip point by a shared replica through 10 kohm, so that a few
+   millivolts of offset cannot stall the chain at the slow corners.
+
+5.3 IF load and common-mode feedback
+   Each Z node is loaded by a 750 ohm rppd to a centre node. A fixed 80 uA
+   PMOS source and a trimmed source of 30 to 210 uA feed the centre node to
+   cover the DC imbalance of the NMOS and PMOS Z copies. The common-mode
+   amplifier has a PMOS input and compares the output common mode with
+   vdd/2. Both are halved by matched dividers of 30 kohm rppd units, 80
+   times RL, so the amplifier's input sits near 0.3 V and stays inside its
+   range at 1.08 V. The output common mode follows vdd/2 (0.60 V at tt). The loop is
+   compensated at the amplifier output, with its pole capacitor split
+   between vss and vdd so that a supply ramp leaves it near its final
+   voltage.
+
+6. Start-up and the LO-absent state
+-----------------------------------
+
+With the LO absent an LO-absent detector holds both final inverters high,
+so both drive nodes rest high and the quad gates sit at the replica bias.
+An LO start can then only pull the gates down, and the RF nodes stay at V_Y.
+The first inverter of each chain still idles near its trip point, so the
+supply current with the LO absent is 3.76 mA at tt and 5.54 mA at ff_hot
+(startup bench).
+
+The startup bench ramps the supply and the reference over 100 ns with the
+LO absent, starts the LO at 500 ns and ends at 900 ns. It judges settling
+within 10 mV on the IF common mode, both X nodes, both quasi-floating gates,
+the Y node, both bias lines and the gate bias. The slowest corner is
+ss_cold at 232.4 ns, against 300 ns. The gate peak over the ramp, the idle
+state and the LO start is 1.299 V at most.
+
+7. Mismatch and offset
+----------------------
+
+The output offset is taken with the LO running and no RF tone, over 30
+fixed-seed mismatch samples at tt on the extracted core. The two CCII
+offsets are commutated into the RF path, so their difference drives a DC
+current that the Z copies multiply into the output. The mean and 3 sigma
+span -44.0 to +38.3 mV against the 100 mV limit, and the quad gate averages
+move by at most 0.06 mV across the offset window in any sample.
+
+8. Linearity
+------------
+
+8.1 Transistor two-tone
+   The twotone bench drives the whole mixer with two -25 dBm tones at 5.525
+   and 5.53125 GHz and reads the 25 and 31.25 MHz tones and the 18.75 and
+   37.5 MHz products over a 160 ns coherent window after 100 ns of settling.
+   IIP3 is the available tone power plus half the ratio of the mean
+   fundamental to the mean product, in dB.
+
+   ==============  ========  ===========  ===========  ========
+   corner          IIP3      from 18.75   from 37.5    IM3
+                   (dBm)     MHz (dBm)    MHz (dBm)    (dBc)
+   ==============  ========  ===========  ===========  ========
+   tt              +5.77     +10.75       +3.51        -61.6
+   ss_cold         +3.17     +5.81        +1.54        -56.4
+   ss_cold_lowrc   +3.83     +7.13        +1.98        -57.7
+   ff_hot          +6.12     +8.19        +4.72        -62.3
+   ==============  ========  ===========  ===========  ========
+
+   The upper product exceeds the lower one by 3.5 to 7 dB, so a
+   second-order product also reaches the output through a node with
+   memory. Runs at -30 and -20 dBm (``make twotone-levels``, made with the
+   earlier 0.8 pF gate coupling) put the intercept at +1.3 to +2.4 dBm,
+   because the -25 dBm products sit 4 to 7 dB under the 3 dB/dB line there
+   (doc/design_notes.rst, section 7).
+
+   .. image:: plots/twotone_spectrum.png
+
+   The spectrum was drawn from the -25 dBm run of ``make twotone-levels`` at
+   tt, made with the 0.8 pF gate coupling.
+
+8.2 Model
+   The real-number model (model/blovey.sv, run in Icarus) is the chain of
+   equations below, carried at IF. Its parameters are extracted at each
+   corner by the model bench (blovey/model_bench.py) from block simulations
+   at the same corner with the drawn cells extracted.
+
+   ================  =====================================  ===============================
+   stage             equation                               extracted from
+   ================  =====================================  ===============================
+   source and port   v_port = v_emf abs(Zin / (Zin + 100))  whole mixer at the real LO
+   front end         i = Gc v_port + G3 v_port^3            Gc from the same run, G3 from
+                                                            the held front end
+   transimpedance    v = r1 i + r3 i^3, pole at fp          held CCIIs and IF load driven
+                                                            by currents at X, ac sweep
+   ================  =====================================  ===============================
+
+   The held front-end run widens Crf by 5.525 GHz / 25 MHz so that the IF
+   tones see the series impedance of the running path. Its tones are set so
+   that the X current per tone equals the running one at -25 dBm, and G3 is
+   taken only when the two agree within 0.5 dB. Each cubic keeps the mean
+   size of its two products and the sign of their in-phase part. The
+   model's conversion gain is compared with the conversion gain of the same
+   whole-mixer run on transistors.
+
+   The parameters extracted in the CI run of commit c1f390a are given below.
+
+   ================  ==========  ==========  =============  ==========
+   parameter         tt          ss_cold     ss_cold_lowrc  ff_hot
+   ================  ==========  ==========  =============  ==========
+   Zin (ohm)         365-j139    435-j185    409-j179       343-j131
+   Gc (mS)           1.715       1.359       1.442          1.765
+   G3 (A/V^3)        -4.05e-4    -5.07e-4    -4.07e-4       -4.92e-4
+   r1 (ohm)          2936        3037        2691           2834
+   r3 (V/A^3)        -5.01e8     -7.16e8     -3.87e8        -4.00e8
+   fp (MHz)          317         281         355            371
+   ================  ==========  ==========  =============  ==========
+
+   The model's IIP3 from two -25 dBm tones is compared below with the
+   transistor two-tone bench of the same run.
+
+   ==============  ========  ===========  ==========
+   corner          model     transistors  difference
+                   (dBm)     (dBm)        (dB)
+   ==============  ========  ===========  ==========
+   tt              +5.43     +5.77        -0.34
+   ss_cold         +4.71     +3.17        +1.54
+   ss_cold_lowrc   +6.22     +3.83        +2.39
+   ff_hot          +5.65     +6.12        -0.47
+   ==============  ========  ===========  ==========
+
+   At ss_cold_lowrc the model is 2.39 dB above the transistors, beyond the
+   2 dB that the model is held to, and it stays listed in signoff/pending.
+   The model is a memoryless cubic with equal products, while the
+   transistors' upper product stands 5 dB over the lower one there. Against
+   the -30 and -20 dBm transistor runs the model is 3 to 5 dB high at every
+   corner measured.
+
+9. Noise
+--------
+
+The noise figure is an estimate, because ngspice has no periodic noise
+analysis. The noise bench runs .noise at 25 MHz with the quad held and Crf
+widened by 5.525 GHz / 25 MHz, weights the output-side sources (Z copies,
+IF load and common-mode feedback) by (pi/2)^2 for the conversion loss, and
+divides the total by the source's own noise. The estimate is 16.7 dB at tt
+and 17.3 dB at worst (ss_cold), against the 25 dB stretch limit.
+
+10. Drawn core
+--------------
+
+The switching quad and the CCII are drawn by Magic scripts (layout/) from
+the kit's device generators. Both pass the kit's DRC deck and LVS in their
+own sign-off configurations, and the mixer benches simulate them extracted
+(capacitance only) in place. The areas below are the bounding boxes of the
+GDS that ``make layout`` writes.
+
+=============  ================  ===========  =====================================
+cell           size              area         matching
+=============  ================  ===========  =====================================
+switch_quad    10.56 by 6.72 um  71.0 um2     2 by 2 grid, each LO phase on one
+                                              diagonal, shared guard rings
+ccii           100.58 by 46.29   4655.8 um2   common-centroid X and Z arrays,
+               um                             interdigitated input pair and mirror
+=============  ================  ===========  =====================================
+
+The drawn core (one quad and two CCIIs) covers 9383 um2.
+
+.. image:: plots/layout_switch_quad.png
+
+.. image:: plots/layout_ccii.png
+
+Two rules of the kit that the DRC deck does not check as written are
+measured by ``make kit-rules`` on both cells in the same CI run. The
+latch-up tie distance (LU.b) is 1.44 um in switch_quad and 3.44 um in ccii,
+against 20 um. The spacing beside a wide line (Mn.e) is 0.400 um in
+switch_quad and 0.245 um in ccii, both on Metal3, against 0.24 um. The kit's
+deck checks that spacing with a shielded test that lets two wide lines
+0.22 um apart pass, so the measured figure stands in for it.
+
+11. Verification
+----------------
+
+``bash .ci/run`` builds the netlists and layouts, runs the Python tests and
+``signoff run`` on signoff/blovey.toml, signoff/switch_quad.toml and
+signoff/ccii.toml. The planted faults below are applied to a copy of the
+project by signoff and must be caught.
+
+=========================  ================================================  ===================
+fault                      slip                                              caught by
+=========================  ================================================  ===================
+quad_missing_via           Via2 missing on the quad's lo_n gate bridge       LVS of switch_quad
+ccii_miller_on_x           Miller capacitor returned to x in schematic and   phase_margin_ccii
+                           layout                                            
+if_load_double_length      IF load resistors R1 and R2 at twice their        iip3 (model)
+                           length                                            
+=========================  ================================================  ===================
+
+In the CI run of commit c1f390a all three were caught. The Miller fault
+took the CCII margin to 41.5 degrees at tt, and the load fault took the
+model's IIP3 to -0.28 dBm at tt (+1.33 dBm at best over the corners). The
+load fault reruns the model bench at every corner, about 24 CPU-minutes.
+The model bench itself costs 5 to 7 CPU-minutes a corner, most of it in the
+whole-mixer run (226 to 357 s), and the whole CI run took 44 minutes on 8
+cores, over the 30-minute aim. The Python tests cover the tone and phasor
+DFT, the cubic and pole fits (known values, a swapped sign, a factor of two,
+both orders of the tones, missing and garbled records) and the model
+against its own equations in Icarus.
+
+12. Not done
+------------
+
+The items below were not done, or not met, and are listed in
+signoff/pending where they gate a row.
+
+* The model's IIP3 is 2.39 dB above the transistors at ss_cold_lowrc
+  (section 8.2), beyond the 2 dB it is held to.
+* The startup bench did not finish at five crossings of the ranges
+  (ff_cold_high, sf_hot_low, fs_hot_low, sf_cold_high, fs_cold_high), so the
+  start-up there is not shown. The crossings were run with the 0.8 pF gate
+  coupling and not again after the change to 0.3 pF.
+* The kit deck's wide-line spacing check is shielded, and ``make kit-rules``
+  stands in for it.
+* The LO buffer, IF load and bias are not drawn, so they are simulated from
+  their schematics with estimated wire loads. Extraction is capacitance
+  only, and no wire resistance or inductance is modelled.
+* The noise figure is an estimate from .noise with the quad held, not a
+  periodic noise analysis.
+* Mismatch is simulated only for the offset, at tt.
+* The IF response plot predates the 0.3 pF gate coupling; the held-quad ac
+  bench does not contain the LO buffer.
+

@@ -20,62 +20,52 @@ Blovey is a 5.5 GHz double-balanced passive downconversion mixer for the 5 GHz W
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 2bf3cbb, that is `signoff run signoff/blovey.toml` with the switching quad and both CCIIs simulated from their extracted layouts (capacitance only) and the LO buffer, IF load and bias from their schematics, with estimated wire loads on the top-level nets. The column "worst" gives the lowest margin over the four locked corners (tt; ss_cold, ss at 1.08 V and -40 C with wcs passives; ss_cold_lowrc, the same with bcs passives; ff_hot, ff at 1.32 V and 85 C with bcs passives). That run took 63 minutes on 8 cores while other simulations shared them. The move of the gate averages across the conversion window (a few uV after 100 ns of settling) was refused there as lacking its unit's prefix; the bench now lists that figure as printed as is, and the CI run of the next landing carries its verdict.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit c1f390a, that is `signoff run signoff/blovey.toml` with the switching quad and both CCIIs simulated from their extracted layouts (capacitance only) and the LO buffer, IF load and bias from their schematics, with estimated wire loads on the top-level nets. IIP3 and the model's gain error come from the real-number model (model/blovey.sv) with parameters extracted in the same run. The column "worst" gives the lowest margin over the four locked corners (tt; ss_cold, ss at 1.08 V and -40 C with wcs passives; ss_cold_lowrc, the same with bcs passives; ff_hot, ff at 1.32 V and 85 C with bcs passives). doc/datasheet.rst gives every corner. That run took 44 minutes on 8 cores. Its one failure was the move of the gate averages across the offset window (0.06 mV), refused as lacking its unit's prefix; the offset bench now lists that figure as printed as is (commit 1f58db8).
 
 | row | limit | tt | worst (corner) | bench | source |
 |---|---|---|---|---|---|
-| conversion gain, -30 dBm, 25 MHz IF | at least 10 dB | 14.35 dB | 12.14 dB (ss_cold_lowrc) | conversion | extracted core |
+| conversion gain, -30 dBm, 25 MHz IF | at least 10 dB | 14.00 dB | 11.77 dB (ss_cold_lowrc) | conversion | extracted core |
 | IF -3 dB bandwidth, quad held, 0.5 pF | at least 150 MHz | 390.2 MHz | 335.2 MHz (ss_cold) | ac | extracted core |
 | X-node impedance at 25 MHz, each CCII | at most 60 ohm | 34.4 ohm | 38.5 ohm (ff_hot) | ac | extracted core |
 | phase margin, each CCII follower loop | at least 55 deg | 70.7 deg | 69.0 deg (ff_hot) | stability | extracted core |
 | phase margin, CMFB loop (0.5 pF across the outputs, and 1 pF from each output to ground) | at least 55 deg | 82.0 and 76.8 deg | 71.1 deg (ss_cold_lowrc, 1 pF to ground) | stability | extracted core |
-| start-up settling, longer of supply ramp and LO start, with every self-biased node | at most 300 ns | 123.8 ns | 232.8 ns (ss_cold) | startup | extracted core |
-| output offset, mean and 3 sigma of 30 mismatch samples | within 100 mV | -44.8 to 38.8 mV | tt only | offset | extracted core |
-| supply power, LO buffer included | at most 7.5 mW | 7.11 mW | tt only | conversion | extracted core |
-| IIP3 | at least 0 dBm | not measured | | model | pending: the model is not built |
-| model gain against transistors | within 1 dB | not measured | | model | pending: the model is not built |
+| start-up settling, longer of supply ramp and LO start, with every self-biased node | at most 300 ns | 124.0 ns | 232.4 ns (ss_cold) | startup | extracted core |
+| output offset, mean and 3 sigma of 30 mismatch samples | within 100 mV | -44.0 to 38.3 mV | tt only | offset | extracted core |
+| supply power, LO buffer included | at most 7.5 mW | 6.98 mW | tt only | conversion | extracted core |
+| IIP3, two -25 dBm tones | at least 0 dBm | +5.43 dBm | +4.71 dBm (ss_cold) | model | model |
+| model gain minus transistor gain | within 1 dB | +0.017 dB | -0.025 dB (ss_cold) | model | model |
 | DSB noise figure, estimate from .noise (stretch) | at most 25 dB | 16.7 dB | 17.3 dB (ss_cold) | noise | extracted core, estimate |
-| LO component at the IF output (stretch) | at most 2 mV | 0.03 uV | tt only | conversion | extracted core, no mismatch |
+| LO component at the IF output (stretch) | at most 2 mV | 0.04 uV | tt only | conversion | extracted core, no mismatch |
 
-The project adds rows of its own in the same run. Some make sure that the measurements above stand on a settled circuit, and two keep cases found at the crossings of the ranges (section 6 of doc/design_notes.rst).
+The project adds rows of its own in the same run.
 
 | row | limit | tt | worst (corner) | bench |
 |---|---|---|---|---|
-| IIP3 on transistors, two -25 dBm tones | at least 0 dBm | +5.57 dBm | +3.44 dBm (ss_cold) | twotone |
-| highest quad gate voltage, supply ramp, idle and LO start | at most 1.5 V | 1.371 V | 1.371 V (tt) | startup |
-| highest quad gate voltage, LO running | at most 1.5 V | 1.371 V | 1.371 V (tt) | conversion |
-| the same at ss, -40 C, 1.32 V | at most 1.5 V | | 1.557 V, missed, pending | conversion |
-| conversion gain at ss, 85 C, 1.08 V | at least 10 dB | | 10.83 dB | conversion |
-| drift of the LO-period means over the last 40 ns of the start-up run | at most 0.5 mV | 0.0002 mV | 0.018 mV (ss_cold) | startup |
-| move of each quad gate's average across the conversion window | at most 10 mV | 0.004 mV | 0.112 mV (ss_cold), read as unitless in that run | conversion |
-| the same across the offset window, every mismatch sample | at most 10 mV | 2.67 mV (sample 17) | tt only | offset |
+| IIP3 on transistors, two -25 dBm tones | at least 0 dBm | +5.77 dBm | +3.17 dBm (ss_cold) | twotone |
+| highest quad gate voltage, supply ramp, idle and LO start | at most 1.5 V | 1.299 V | 1.299 V (tt) | startup |
+| highest quad gate voltage, LO running | at most 1.5 V | 1.299 V | 1.299 V (tt) | conversion |
+| the same at ss, -40 C, 1.32 V | at most 1.5 V | | 1.481 V | conversion |
+| conversion gain at ss, 85 C, 1.08 V | at least 10 dB | | 10.55 dB | conversion |
+| drift of the LO-period means over the last 40 ns of the start-up run | at most 0.5 mV | 0.0001 mV | 0.017 mV (ss_cold) | startup |
+| move of each quad gate's average across the conversion window | at most 10 mV | 0.013 mV | 0.031 mV (ss_cold) | conversion |
+| the same across the offset window, every mismatch sample | at most 10 mV | 0.06 mV | tt only, refused as unitless in that run | offset |
 
-Other figures printed by the same run are given below for the typical corner. With the LO absent the first inverter of each LO chain idles near its trip point, so the supply current stays high.
+The model's IIP3 agrees with the transistor two-tone bench within 0.5 dB at tt and ff_hot and is 1.54 dB high at ss_cold and 2.39 dB high at ss_cold_lowrc, beyond the 2 dB it is held to (doc/design_notes.rst, section 8.4). With the LO absent the first inverter of each LO chain idles near its trip point, so the supply current stays at 3.76 mA at tt (5.54 mA at ff_hot).
 
-| figure | tt | bench |
-|---|---|---|
-| X-to-output transimpedance at 25 MHz | 2.94 kohm | ac |
-| IF output common mode | 0.599 V | conversion |
-| CMFB amplifier tail headroom below vdd | 0.462 V (0.304 V at ss_cold) | conversion |
-| centre-node current source headroom below vdd | 0.444 V (0.404 V at ss_cold) | conversion |
-| CCII loop unity-gain frequency | 258.5 MHz | stability |
-| CMFB loop unity-gain frequency | 8.5 MHz | stability |
-| supply current with the LO absent, settled | 3.76 mA (5.54 mA at ff_hot) | startup |
+The drawn cells are signed off alone by `signoff run signoff/switch_quad.toml` and `signoff run signoff/ccii.toml` in the same CI run, each with zero DRC errors in the kit's deck, an LVS match and one row of its own. `make kit-rules` measures two kit rules on both GDS files, the latch-up tie distance (1.44 um in switch_quad and 3.44 um in ccii, against 20 um) and the spacing beside a wide line (0.400 um and 0.245 um on Metal3, against 0.24 um). The three planted faults were caught in that run: a missing Via2 on the quad (LVS), the CCII's Miller capacitor returned to x (phase_margin_ccii, 41.5 deg) and the IF load resistors at twice their length (iip3, -0.28 dBm at tt on the model).
 
-The drawn cells are signed off alone by `signoff run signoff/switch_quad.toml` and `signoff run signoff/ccii.toml` in the same CI run, each with zero DRC errors in the kit's deck, an LVS match and one row of its own (the held switch's on-resistance, 69.8 ohm at tt against 150 ohm, and one CCII's Zx with the quad's path as its source, 35.3 ohm at tt against 60 ohm). `make kit-rules` measures two kit rules on both GDS files, the latch-up tie distance (1.44 um in switch_quad and 3.44 um in ccii, against 20 um) and the spacing beside a wide line (0.400 um and 0.245 um on Metal3, against 0.24 um). The planted faults are a missing Via2 on the quad's lo_n gate bridge (caught by LVS) and the CCII's Miller capacitor returned to x in schematic and layout alike (caught by row phase_margin_ccii).
-
-Still listed in `signoff/pending`: the real-number model with its parameter extraction (rows iip3 and model_agreement) and the planted fault that must move a model figure, the datasheet, the running gate peak at ss, -40 C, 1.32 V (1.557 V against 1.5 V), and the kit deck's shielded wide-line spacing check, for which `make kit-rules` stands in.
+Still listed in `signoff/pending`: the model's IIP3 at ss_cold_lowrc, 2.39 dB above the transistors; the startup bench at five crossings of the ranges, which did not finish; and the kit deck's shielded wide-line spacing check, for which `make kit-rules` stands in.
 
 ## Set-up and use
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice, Magic, Python 3, and `signoff`, the sign-off command installed on this machine. `make check` installs the Python packages that the project imports (NumPy, pytest and klayout) with pip before its tests. signoff judges every row of the specification over the corners and mismatch, and runs DRC, LVS and extraction on the drawn cells. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice, Magic, Icarus Verilog (for the model), Python 3, and `signoff`, the sign-off command installed on this machine. `make check` installs the Python packages that the project imports (NumPy, pytest and klayout) with pip before its tests. signoff judges every row of the specification over the corners and mismatch, and runs DRC, LVS and extraction on the drawn cells. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 ```
 make sim      # main job: the whole mixer converting at the typical corner
 make check    # set-up, netlists, layouts, tests, kit rules, then signoff run on every configuration in signoff/
 ```
 
-`make test` runs the Python tests alone, `make layout` writes the drawn cells' GDS into build/layout, and `make bench BENCH=ac CORNER=ss_cold` runs one bench at one corner while designing. Two recorded sweeps stay outside CI: `make crossings` runs the shortest benches at the crossings of the supply, temperature and process ranges (crossings/crossings.toml), and `make twotone-levels` runs the two-tone bench at three tone levels at every locked corner. Their results are in doc/design_notes.rst. `make plots` draws the datasheet plots into doc/plots from sign-off runs and the drawn cells (doc/plots/README.rst).
+`make test` runs the Python tests alone, `make layout` writes the drawn cells' GDS into build/layout, and `make bench BENCH=ac CORNER=ss_cold` runs one bench at one corner while designing. Two recorded sweeps stay outside CI: `make crossings` runs the shortest benches at the crossings of the supply, temperature and process ranges (crossings/crossings.toml), and `make twotone-levels` runs the two-tone bench at three tone levels at every locked corner. Their results are in doc/design_notes.rst. `make model-compare` runs the model bench beside the two-tone bench at every locked corner; it has not been run as such, and the comparison in doc/design_notes.rst (section 8.4) comes from the CI run. `make plots` draws the datasheet plots into doc/plots from sign-off runs and the drawn cells (doc/plots/README.rst).
 
 ## Contents
 
@@ -86,9 +76,10 @@ The table below lists where each part lives.
 | `xschem/` | leaf schematics and symbols, the sources of every leaf cell |
 | `netlist/blovey.spice` | top level, hand-written: RF coupling, the leaves, the loop joins and estimated wire loads on the top-level nets |
 | `layout/` | Magic Tcl scripts that draw switch_quad and ccii from the kit's device generators |
-| `benches/` | ngspice decks: conversion, twotone, ac, stability, offset, noise, startup, and the block benches quad_ron and ccii_zx |
-| `blovey/` | Python: raw-file reader, DFT tone amplitude, two-tone intercept, power, bandwidth, impedance, loop gain and phase margin, settling, noise figure, resistor marks for the GDS, the kit-rule measurement and the datasheet plots |
+| `benches/` | ngspice decks: conversion, twotone, ac, stability, offset, noise, startup, the block benches quad_ron and ccii_zx, and in benches/model the three block runs of the model bench |
+| `model/` | the real-number SystemVerilog model and its two-tone testbench, run in Icarus |
+| `blovey/` | Python: raw-file reader, DFT tone amplitude, two-tone intercept, power, bandwidth, impedance, loop gain and phase margin, settling, noise figure, resistor marks for the GDS, the kit-rule measurement, the model bench and its parameter fit, and the datasheet plots |
 | `tests/` | pytest tests on records and layouts with known answers, and the planted faults in tests/faults |
 | `signoff/` | sign-off configurations (blovey, switch_quad, ccii), the locked limits copy and the pending list |
 | `crossings/` | configuration of the crossing corners, kept outside signoff/ so that CI does not run it |
-| `doc/` | design review table, design notes and the generated datasheet plots in doc/plots |
+| `doc/` | datasheet, design review table, design notes and the generated datasheet plots in doc/plots |
