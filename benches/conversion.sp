@@ -2,6 +2,7 @@
 * =============================================================================
 
 .include $ROOT/netlist/blovey.spice
+.include $ROOT/benches/lo_source.inc
 
 * -----------------------------------------------------------------------------
 * Mixer and supplies
@@ -24,12 +25,8 @@ rsrcp rfsp rfp 50
 rsrcn rfsn rfn 50
 
 * -----------------------------------------------------------------------------
-* LO: 0 dBm trapezoid, 25 ps edges, 50 % duty. It starts mid-edge at 0 V, its
-* own average, so that the input coupling starts with its running charge.
-vlop  losp 0 pwl(0 0 12.5p  0.35 78.409p  0.35 103.409p -0.35 169.318p -0.35 181.818p 0) r=0
-vlon  losn 0 pwl(0 0 12.5p -0.35 78.409p -0.35 103.409p  0.35 169.318p  0.35 181.818p 0) r=0
-rlop  losp lop 50
-rlon  losn lon 50
+* LO at exactly 5.5 GHz, starting mid-edge at its own average
+xlosrc lop lon lo_source
 
 * LO coupling capacitors start near their running charge, each drive node near
 * its average (0.52 to 0.74 vdd over the corners). The window opens at 100 ns,
@@ -44,8 +41,9 @@ rlon  losn lon 50
 set num_threads=1
 set filetype=binary
 
-* 100 ns settling, then 40 ns: 220 LO and 221 RF periods
-tran 1p 140n 100n 5p
+* 100 ns settling, then 40 ns: 220 LO and 221 RF periods. The record starts
+* 40 ns earlier, where the tones are read again for their coherence check.
+tran 1p 140n 60n 5p
 linearize
 write conversion.raw v(rfp) v(rfn) v(ifp) v(ifn) i(vdd) v(xdut.lo_p) v(xdut.lo_n)
 + v(xdut.cm) v(xdut.xcore.xload.tail) v(xdut.xcore.xload.centre)

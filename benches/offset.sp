@@ -2,6 +2,7 @@
 * =============================================================================
 
 .include $ROOT/netlist/blovey.spice
+.include $ROOT/benches/lo_source.inc
 
 * -----------------------------------------------------------------------------
 * Mixer, no RF tone
@@ -14,12 +15,8 @@ cload ifp ifn 0.5p
 rsrcp rfp 0 50
 rsrcn rfn 0 50
 
-* LO: 0 dBm trapezoid, 25 ps edges, 50 % duty. It starts mid-edge at 0 V, its
-* own average, so that the input coupling starts with its running charge.
-vlop  losp 0 pwl(0 0 12.5p  0.35 78.409p  0.35 103.409p -0.35 169.318p -0.35 181.818p 0) r=0
-vlon  losn 0 pwl(0 0 12.5p -0.35 78.409p -0.35 103.409p  0.35 169.318p  0.35 181.818p 0) r=0
-rlop  losp lop 50
-rlon  losn lon 50
+* LO at exactly 5.5 GHz, starting mid-edge at its own average
+xlosrc lop lon lo_source
 
 * LO coupling capacitors start at their running charge
 .ic v(xdut.xlo.drive_p)={0.6*vdd} v(xdut.xlo.drive_n)={0.6*vdd}

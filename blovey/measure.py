@@ -11,6 +11,13 @@ class MeasureError(ValueError):
     pass
 
 
+# A tone 5.5 kHz off 25 MHz turns 0.32 deg across a 160 ns window and leaks
+# into its neighbouring bins at about -60 dBc. At 0.05 deg the leak stays
+# near -77 dBc.
+DRIFT_LIMIT_DEG = 0.05
+TONE_SHARE = 0.01
+
+
 # -----------------------------------------------------------------------------
 # Uniform transient windows
 # -----------------------------------------------------------------------------
@@ -33,9 +40,9 @@ def window(time, values, start, stop):
     return time[first:first + count], values[first:first + count]
 
 
-def tone_phasor(time, values, frequency, start, stop):
-    """Complex peak amplitude of one tone, cosine phase at time zero, by a
-    single-bin DFT over a coherent window."""
+def bin_phasor(time, values, frequency, start, stop):
+    """Complex peak amplitude of one component, cosine phase at time zero, by
+    a single-bin DFT over a window that holds whole periods of it."""
     periods = (stop - start) * frequency
     if abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
         raise MeasureError(f"window holds {periods:.4f} periods of {frequency:g} Hz, not a whole number")
@@ -44,9 +51,47 @@ def tone_phasor(time, values, frequency, start, stop):
     return complex(2.0 * np.sum(values * phasor) / len(values))
 
 
-def tone_amplitude(time, values, frequency, start, stop):
-    """Peak amplitude of one tone by a single-bin DFT over a coherent window."""
-    return abs(tone_phasor(time, values, frequency, start, stop))
+def tone_phasors(time, values, frequencies, start, stop, lead, drift_limit_deg=DRIFT_LIMIT_DEG):
+    """Phasors of every listed component over the window, by single-bin DFT.
+
+    Each component within TONE_SHARE of the strongest is a tone, and is read
+    again over the same window moved lead seconds earlier, which the record
+    must hold. A tone at its nominal frequency gives the same phasor over
+    any window that holds whole periods of every component, while a tone off
+    it by df turns by 360 df lead degrees. That turn, scaled to the window's
+    own length, must stay within drift_limit_deg. A tone off its frequency
+    leaks into the neighbouring bins, which is where intermodulation
+    products fall, so such a record is refused rather than read. Weaker
+    components (products, feedthrough) are read as they are.
+    """
+    frequencies = [float(frequency) for frequency in frequencies]
+    if not frequencies or len(set(frequencies)) != len(frequencies):
+        raise MeasureError("list each component once")
+    if lead <= 0:
+        raise MeasureError("the coherence check needs a positive lead")
+    phasors = [bin_phasor(time, values, frequency, start, stop) for frequency in frequencies]
+    strongest = max(abs(phasor) for phasor in phasors)
+    if strongest <= 0:
+        raise MeasureError("no listed component is present in the record")
+    for frequency, phasor in zip(frequencies, phasors):
+        if abs(phasor) < TONE_SHARE * strongest:
+            continue
+        earlier = bin_phasor(time, values, frequency, start - lead, stop - lead)
+        drift = math.degrees(np.angle(phasor / earlier)) * (stop - start) / lead if abs(earlier) > 0 else math.inf
+        if not abs(drift) <= drift_limit_deg:
+            raise MeasureError(f"the {frequency:g} Hz tone turns {drift:+.4f} deg across its window "
+                               f"(limit {drift_limit_deg:g}), so it is off its nominal frequency")
+    return phasors
+
+
+def tone_phasor(time, values, frequency, start, stop, lead):
+    """Phasor of one tone, checked for coherence."""
+    return tone_phasors(time, values, [frequency], start, stop, lead)[0]
+
+
+def tone_amplitude(time, values, frequency, start, stop, lead):
+    """Peak amplitude of one tone, checked for coherence."""
+    return abs(tone_phasor(time, values, frequency, start, stop, lead))
 
 
 def mean(time, values, start, stop):

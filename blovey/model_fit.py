@@ -23,11 +23,11 @@ PARAMETERS = ("zin_re_ohm", "zin_im_ohm", "gc_s", "g3_s_per_v2", "r1_ohm", "r3_o
 # Memoryless cubic y = a x + c x^3 from one two-tone record
 # -----------------------------------------------------------------------------
 
-def two_tone_phasors(time, values, start, stop):
-    """Phasors of both tones and both third-order products of a record."""
-    tones = [measure.tone_phasor(time, values, frequency, start, stop) for frequency in TONES]
-    products = [measure.tone_phasor(time, values, frequency, start, stop) for frequency in PRODUCTS]
-    return tones, products
+def two_tone_phasors(time, values, start, stop, lead):
+    """Phasors of both tones and both third-order products of a record, with
+    both tones held to their nominal frequencies."""
+    phasors = measure.tone_phasors(time, values, TONES + PRODUCTS, start, stop, lead)
+    return phasors[:2], phasors[2:]
 
 
 def cubic(inputs, outputs, products):

@@ -20,9 +20,11 @@ LO_HZ = 5.5e9
 IF_HZ = 25e6
 LO_PERIOD = 1 / LO_HZ
 
-# conversion window: 100 ns settling, then 220 LO periods
+# conversion window: 100 ns settling, then 220 LO periods. The tones are read
+# again one window earlier to check that they sit at their nominal frequencies.
 WINDOW_START = 100e-9
 WINDOW_STOP = 140e-9
+WINDOW_LEAD = 40e-9
 
 # offset window: 35 ns settling, then 55 LO periods
 OFFSET_START = 35e-9
@@ -93,14 +95,14 @@ def conversion(folder):
     rf = raw.vector(plot, "v(rfp)") - raw.vector(plot, "v(rfn)")
     output = raw.vector(plot, "v(ifp)") - raw.vector(plot, "v(ifn)")
     common = (raw.vector(plot, "v(ifp)") + raw.vector(plot, "v(ifn)")) / 2
-    rf_amplitude = measure.tone_amplitude(time, rf, RF_HZ, WINDOW_START, WINDOW_STOP)
-    if_amplitude = measure.tone_amplitude(time, output, IF_HZ, WINDOW_START, WINDOW_STOP)
+    rf_amplitude = measure.tone_amplitude(time, rf, RF_HZ, WINDOW_START, WINDOW_STOP, WINDOW_LEAD)
+    if_amplitude = measure.tone_amplitude(time, output, IF_HZ, WINDOW_START, WINDOW_STOP, WINDOW_LEAD)
     if rf_amplitude <= 0 or if_amplitude <= 0:
         raise MeasureError("a tone is missing from the record")
     emit("cg_db", 20 * math.log10(if_amplitude / rf_amplitude))
     power = measure.supply_power(time, raw.vector(plot, "i(vdd)"), supply_volts(), WINDOW_START, WINDOW_STOP)
     emit("power_mw", power * 1e3)
-    emit("lo_leak_mv", measure.tone_amplitude(time, output, LO_HZ, WINDOW_START, WINDOW_STOP) * 1e3)
+    emit("lo_leak_mv", abs(measure.bin_phasor(time, output, LO_HZ, WINDOW_START, WINDOW_STOP)) * 1e3)
     emit("out_cm_v", measure.mean(time, common, WINDOW_START, WINDOW_STOP))
     emit("gate_drift_mv", gate_drift(time, plot, WINDOW_START, WINDOW_STOP) * 1e3)
     gates = np.maximum(raw.vector(plot, "v(xdut.lo_p)").real, raw.vector(plot, "v(xdut.lo_n)").real)

@@ -22,21 +22,76 @@ def record(function, stop=40e-9, step=1e-12):
 
 def test_tone_of_known_amplitude():
     time, values = record(lambda t: 0.0283 * np.sin(2 * math.pi * 25e6 * t + 0.3)
-                          + 0.5 * np.cos(2 * math.pi * 5.5e9 * t) + 0.6)
-    assert measure.tone_amplitude(time, values, 25e6, 0, 40e-9) == pytest.approx(0.0283, rel=1e-6)
-    assert measure.tone_amplitude(time, values, 5.5e9, 0, 40e-9) == pytest.approx(0.5, rel=1e-6)
+                          + 0.5 * np.cos(2 * math.pi * 5.5e9 * t) + 0.6, stop=80e-9)
+    assert measure.tone_amplitude(time, values, 25e6, 40e-9, 80e-9, 40e-9) == pytest.approx(0.0283, rel=1e-6)
+    assert measure.tone_amplitude(time, values, 5.5e9, 40e-9, 80e-9, 40e-9) == pytest.approx(0.5, rel=1e-6)
 
 
 def test_tone_sign_does_not_hide_factor_two():
-    time, values = record(lambda t: -0.01 * np.sin(2 * math.pi * 25e6 * t))
-    amplitude = measure.tone_amplitude(time, values, 25e6, 0, 40e-9)
+    time, values = record(lambda t: -0.01 * np.sin(2 * math.pi * 25e6 * t), stop=80e-9)
+    amplitude = measure.tone_amplitude(time, values, 25e6, 40e-9, 80e-9, 40e-9)
     assert 0.0099 < amplitude < 0.0101
 
 
 def test_tone_needs_coherent_window():
-    time, values = record(lambda t: np.sin(2 * math.pi * 25e6 * t))
+    time, values = record(lambda t: np.sin(2 * math.pi * 25e6 * t), stop=80e-9)
     with pytest.raises(MeasureError):
-        measure.tone_amplitude(time, values, 26e6, 0, 40e-9)
+        measure.tone_amplitude(time, values, 26e6, 40e-9, 80e-9, 40e-9)
+
+
+# -----------------------------------------------------------------------------
+# Coherence of two-tone records
+# -----------------------------------------------------------------------------
+# IF tones of 25 and 31.25 MHz, a 160 ns window after 100 ns and the record
+# from 60 ns, as the whole-mixer two-tone run keeps it.
+
+TONES = (25e6, 31.25e6)
+PRODUCTS = (18.75e6, 37.5e6)
+
+
+def two_tone(offset=0.0, product=3e-5, tone=0.1):
+    def signal(t):
+        values = tone * np.cos(2 * math.pi * (TONES[0] + offset) * t + 0.3) \
+            + tone * np.cos(2 * math.pi * (TONES[1] + offset) * t - 1.1)
+        values += product * np.cos(2 * math.pi * PRODUCTS[0] * t + 0.7) \
+            + 2 * product * np.cos(2 * math.pi * PRODUCTS[1] * t - 0.2)
+        return values + 1e-3 * np.cos(2 * math.pi * 6.25e6 * t) + 0.6
+    return record(signal, stop=260e-9)
+
+
+def test_exact_two_tone_record_reads_its_products():
+    time, values = two_tone()
+    phasors = measure.tone_phasors(time, values, TONES + PRODUCTS, 100e-9, 260e-9, 40e-9)
+    assert abs(phasors[0]) == pytest.approx(0.1, rel=1e-6)
+    assert 20 * math.log10(abs(phasors[2]) / 3e-5) == pytest.approx(0, abs=0.1)
+    assert 20 * math.log10(abs(phasors[3]) / 6e-5) == pytest.approx(0, abs=0.1)
+
+
+@pytest.mark.parametrize("offset", [-5.5e3, 5.5e3])
+def test_tone_off_its_frequency_is_refused(offset):
+    # the LO period typed as 181.818 ps puts each IF tone 5.5 kHz low
+    time, values = two_tone(offset)
+    with pytest.raises(MeasureError, match="off its nominal frequency"):
+        measure.tone_phasors(time, values, TONES + PRODUCTS, 100e-9, 260e-9, 40e-9)
+
+
+def test_off_frequency_leak_is_what_the_check_guards():
+    # read without the check, the 5.5 kHz offset swamps a -70 dBc product
+    time, values = two_tone(-5.5e3)
+    product = abs(measure.bin_phasor(time, values, PRODUCTS[0], 100e-9, 260e-9))
+    assert 20 * math.log10(product / 3e-5) > 3
+
+
+def test_coherence_needs_the_record_before_the_window():
+    time, values = two_tone()
+    with pytest.raises(MeasureError):
+        measure.tone_phasors(time, values, TONES, 100e-9, 260e-9, 120e-9)
+
+
+def test_each_component_is_listed_once():
+    time, values = two_tone()
+    with pytest.raises(MeasureError):
+        measure.tone_phasors(time, values, (25e6, 25e6), 100e-9, 260e-9, 40e-9)
 
 
 def test_window_refuses_uneven_steps():

@@ -12,6 +12,7 @@ from blovey.measure import MeasureError
 
 STEP = 10e-12
 WINDOW = (40e-9, 200e-9)
+LEAD = 40e-9
 
 
 def record(function, x1=0.02, x2=0.02, phase1=0.3, phase2=-1.1):
@@ -32,8 +33,8 @@ def pole(time, values, fp):
 
 
 def fit(time, x, y):
-    inputs, _ = model_fit.two_tone_phasors(time, x, *WINDOW)
-    outputs, products = model_fit.two_tone_phasors(time, y, *WINDOW)
+    inputs, _ = model_fit.two_tone_phasors(time, x, *WINDOW, LEAD)
+    outputs, products = model_fit.two_tone_phasors(time, y, *WINDOW, LEAD)
     return model_fit.cubic(inputs, outputs, products)
 
 
@@ -85,8 +86,8 @@ def test_cubic_with_memory_keeps_the_size_of_both_products(sign):
 
 def test_cubic_is_the_same_with_the_tones_swapped():
     time, x, y = record(lambda x: 4e-3 * x - 0.8 * x ** 3, x1=0.02, x2=0.012)
-    inputs, _ = model_fit.two_tone_phasors(time, x, *WINDOW)
-    outputs, products = model_fit.two_tone_phasors(time, y, *WINDOW)
+    inputs, _ = model_fit.two_tone_phasors(time, x, *WINDOW, LEAD)
+    outputs, products = model_fit.two_tone_phasors(time, y, *WINDOW, LEAD)
     forward = model_fit.cubic(inputs, outputs, products)
     backward = model_fit.cubic(inputs[::-1], outputs[::-1], products[::-1])
     assert forward == pytest.approx(backward, rel=1e-9)
@@ -152,7 +153,7 @@ def test_iip3_of_a_known_cubic():
     a, c = 4e-3, -0.8
     amplitude = 0.001
     time, x, y = record(lambda x: a * x + c * x ** 3, x1=amplitude, x2=amplitude)
-    outputs, products = model_fit.two_tone_phasors(time, y, *WINDOW)
+    outputs, products = model_fit.two_tone_phasors(time, y, *WINDOW, LEAD)
     tone = model_fit.available_dbm(amplitude)
     intercept = model_fit.available_dbm(math.sqrt(4 / 3 * a / abs(c)))
     assert model_fit.iip3_dbm(tone, outputs, products) == pytest.approx(intercept, abs=0.01)

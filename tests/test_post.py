@@ -25,12 +25,12 @@ def figures(capsys):
 # Conversion
 # -----------------------------------------------------------------------------
 
-def conversion_record(folder, if_amplitude=0.05, current=-5e-3, drift_p=0.0, drift_n=0.0, sign=1):
-    time = post.WINDOW_START + np.arange(0, 40001) * STEP
+def conversion_record(folder, if_amplitude=0.05, current=-5e-3, drift_p=0.0, drift_n=0.0, sign=1, if_offset=0.0):
+    time = post.WINDOW_START - post.WINDOW_LEAD + np.arange(0, 80001) * STEP
     rf = 0.01 * np.sin(2 * math.pi * post.RF_HZ * time)
-    output = sign * if_amplitude * np.sin(2 * math.pi * post.IF_HZ * time + 0.4) \
+    output = sign * if_amplitude * np.sin(2 * math.pi * (post.IF_HZ + if_offset) * time + 0.4) \
         + 0.001 * np.sin(2 * math.pi * post.LO_HZ * time)
-    ramp = (time - time[0]) / 40e-9
+    ramp = (time - post.WINDOW_START) / 40e-9
     write(folder / "conversion.raw", "Transient Analysis (linearized)", {
         "time": time, "v(rfp)": 0.5 * rf, "v(rfn)": -0.5 * rf,
         "v(ifp)": 0.6 + output / 2, "v(ifn)": 0.6 - output / 2,
@@ -53,6 +53,13 @@ def test_conversion_known_gain(tmp_path, capsys, monkeypatch):
     assert values["cmfb_tail_headroom_v"][0] == pytest.approx(0.3, abs=1e-9)
     assert values["centre_headroom_v"][0] == pytest.approx(0.45, abs=1e-9)
     assert values["gate_peak_v"][0] == pytest.approx(1.3, abs=1e-4)
+
+
+def test_conversion_refuses_an_if_tone_off_its_frequency(tmp_path, monkeypatch):
+    # an LO 1 ppm fast puts the IF tone 5.5 kHz low
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    conversion_record(tmp_path, if_offset=-5.5e3)
+    assert post.main(["conversion", "--dir", str(tmp_path)]) == 1
 
 
 def test_conversion_gain_ignores_output_sign(tmp_path, capsys, monkeypatch):

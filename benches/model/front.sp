@@ -29,13 +29,10 @@ rsrcp rfsp rfp 50
 rsrcn rfsn rfn 50
 
 * -----------------------------------------------------------------------------
-* LO: 0 dBm trapezoid, 25 ps edges, 50 % duty, starting mid-edge at 0 V
+* LO at exactly 5.5 GHz, starting mid-edge at its own average
 * -----------------------------------------------------------------------------
 
-vlop  losp 0 pwl(0 0 12.5p  0.35 78.409p  0.35 103.409p -0.35 169.318p -0.35 181.818p 0) r=0
-vlon  losn 0 pwl(0 0 12.5p -0.35 78.409p -0.35 103.409p  0.35 169.318p  0.35 181.818p 0) r=0
-rlop  losp lop 50
-rlon  losn lon 50
+xlosrc lop lon lo_source
 
 * LO coupling capacitors start near their running charge
 .ic v(xlo.drive_p)={0.6*vdd} v(xlo.drive_n)={0.6*vdd}
