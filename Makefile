@@ -14,7 +14,7 @@ MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN      := switch_quad ccii
 LAYOUTS    := $(patsubst %,build/layout/%.gds,$(DRAWN))
 
-.PHONY: all netlists layout kit-rules setup sim bench test check crossings twotone-levels model-compare plots clean
+.PHONY: all netlists layout kit-rules setup sim bench test check crossings twotone-levels plots clean
 
 all: netlists
 
@@ -93,18 +93,12 @@ crossings: netlists layout
 	    -j $(JOBS) --out build/signoff/crossings 2>&1 | tee build/crossings.log; \
 	exit $${PIPESTATUS[0]}
 
-# whole-mixer two-tone run at three tone levels and every locked corner
+# the model bench, whose whole-mixer run is the transistor two-tone run, at
+# three tone levels and every locked corner
 twotone-levels: netlists layout
 	@mkdir -p build
-	signoff sim $(MAINCONFIG) twotone --corner tt,ss_cold,ss_cold_lowrc,ff_hot --at rf_dbm=-30,-25,-20 \
-	    -j $(JOBS) --out build/signoff/twotone_levels 2>&1 | tee build/twotone_levels.log; \
-	exit $${PIPESTATUS[0]}
-
-# the model bench beside the transistor two-tone bench at every locked corner
-model-compare: netlists layout
-	@mkdir -p build
-	signoff sim $(MAINCONFIG) model twotone --corner tt,ss_cold,ss_cold_lowrc,ff_hot \
-	    -j $(JOBS) --out build/signoff/model_compare 2>&1 | tee build/model_compare.log; \
+	signoff sim $(MAINCONFIG) model --corner tt,ss_cold,ss_cold_lowrc,ff_hot --at rf_dbm=-35,-30,-25 \
+	    -j 3 --out build/signoff/twotone_levels 2>&1 | tee build/twotone_levels.log; \
 	exit $${PIPESTATUS[0]}
 
 # -----------------------------------------------------------------------------
@@ -116,7 +110,7 @@ model-compare: netlists layout
 # CI draws no plots.
 VALUES  ?= build/signoff/blovey/spec/values.csv
 AC      ?= build/signoff/plots_ac/spec/ac
-TWOTONE ?= build/signoff/twotone_levels/spec/twotone/tt_rf_dbm_-25.0/twotone.raw
+TWOTONE ?= build/signoff/twotone_levels/spec/model/tt_rf_dbm_-30.0/front.raw
 PLOTS   ?=
 plots: layout
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib numpy klayout

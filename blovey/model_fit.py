@@ -36,9 +36,10 @@ def cubic(inputs, outputs, products):
     inputs are the phasors of x at the two tones, outputs those of y, and
     products those of y at 2 f1 - f2 and 2 f2 - f1. For x = X1 + X2 (each a
     cosine of its phasor), y holds (3/4) c X1^2 conj(X2) at 2 f1 - f2 and
-    a X1 + c (3/4 |X1|^2 + 3/2 |X2|^2) X1 at f1. Returns (a, c, quadrature_deg):
-    a positive, c signed, and how far c's phase stands from a's (0 or 180 for
-    a memoryless stage).
+    a X1 + c (3/4 |X1|^2 + 3/2 |X2|^2) X1 at f1. x may be read at RF and y
+    at IF, because the LO phase that conversion adds turns a and c alike.
+    Returns (a, c, quadrature_deg): a positive, c signed, and how far c's
+    phase stands from a's (0 or 180 for a memoryless stage).
     """
     x1, x2 = (complex(value) for value in inputs)
     y1, y2 = (complex(value) for value in outputs)
@@ -93,15 +94,40 @@ def available_dbm(emf_amplitude, source_ohms=100.0):
     return 10 * math.log10(emf_amplitude ** 2 / (8 * source_ohms) / 1e-3)
 
 
-def iip3_dbm(tone_dbm, fundamentals, products):
-    """Input intercept from the means of both fundamentals and both products."""
+def intercepts_dbm(tone_dbm, fundamentals, products):
+    """Input intercept from each third-order product, each against the mean of
+    both fundamentals."""
     fundamental = float(np.mean(np.abs(fundamentals)))
-    product = float(np.mean(np.abs(products)))
-    if fundamental <= 0 or product <= 0:
-        raise MeasureError("a tone or product is missing")
-    if product < 1e-8 * fundamental:
-        raise MeasureError("a third-order product is not resolved in the record")
-    return tone_dbm + 10 * math.log10(fundamental / product)
+    if fundamental <= 0:
+        raise MeasureError("a tone is missing")
+    intercepts = []
+    for product in products:
+        size = abs(product)
+        if size <= 0:
+            raise MeasureError("a third-order product is missing")
+        if size < 1e-8 * fundamental:
+            raise MeasureError("a third-order product is not resolved in the record")
+        intercepts.append(tone_dbm + 10 * math.log10(fundamental / size))
+    return tuple(intercepts)
+
+
+def two_tone_figures(emf, port, output, products, source_ohms=100.0):
+    """Figures of one two-tone record from the phasors of its source EMF and
+    port tones, its output tones and its output products (2 f1 - f2 first).
+    iip3_dbm is that of the worse product."""
+    tone_dbm = available_dbm(float(np.mean(np.abs(emf))), source_ohms)
+    port_size = float(np.mean(np.abs(port)))
+    output_size = float(np.mean(np.abs(output)))
+    if port_size <= 0 or output_size <= 0:
+        raise MeasureError("a tone is missing")
+    lower, upper = intercepts_dbm(tone_dbm, output, products)
+    return {"tone_dbm": tone_dbm,
+            "cg_db": 20 * math.log10(output_size / port_size),
+            "iip3_dbm": min(lower, upper),
+            "iip3_lower_dbm": lower,
+            "iip3_upper_dbm": upper,
+            "im3_lower_dbc": 20 * math.log10(abs(products[0]) / output_size),
+            "im3_upper_dbc": 20 * math.log10(abs(products[1]) / output_size)}
 
 
 def write_parameters(path, values):

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from blovey import measure, post, raw
+from blovey import measure, model_bench, model_fit, raw
 from blovey.measure import MeasureError
 from blovey.raw import RawError
 
@@ -100,6 +100,13 @@ def spectrum(time, values, start, stop):
     return frequency, amplitude
 
 
+def twotone_spectrum(time, output):
+    """Spectrum of the whole-mixer two-tone window, once its tones have passed
+    the coherence check."""
+    model_fit.two_tone_phasors(time, output, *model_bench.FRONT_WINDOW, model_bench.FRONT_LEAD)
+    return spectrum(time, output, *model_bench.FRONT_WINDOW)
+
+
 def on_bin(frequency, start, stop):
     periods = frequency * (stop - start)
     if abs(periods - round(periods)) > 1e-3:
@@ -183,7 +190,7 @@ def plot_twotone_spectrum(raw_path, path):
     plot = raw.single(raw_path)
     time = raw.vector(plot, "time").real
     output = (raw.vector(plot, "v(ifp)") - raw.vector(plot, "v(ifn)")).real
-    frequency, amplitude = spectrum(time, output, post.TWOTONE_START, post.TWOTONE_STOP)
+    frequency, amplitude = twotone_spectrum(time, output)
     shown = frequency <= SPECTRUM_STOP_HZ * 1.0001
     level = 20 * np.log10(np.maximum(amplitude, SPECTRUM_FLOOR_V))
     floor = 20 * math.log10(SPECTRUM_FLOOR_V)
@@ -194,9 +201,9 @@ def plot_twotone_spectrum(raw_path, path):
     axes.plot(frequency[shown] / 1e6, level[shown], ".", color="0.55")
 
     # tones and products
-    for tones, marker, colour, label in ((post.IF_TONES, "o", "tab:blue", "tones, 25 and 31.25 MHz"),
-                                         (post.IM3_TONES, "s", "tab:red", "third-order products, 18.75 and 37.5 MHz")):
-        bins = [on_bin(tone, post.TWOTONE_START, post.TWOTONE_STOP) for tone in tones]
+    for tones, marker, colour, label in ((model_fit.TONES, "o", "tab:blue", "tones, 25 and 31.25 MHz"),
+                                         (model_fit.PRODUCTS, "s", "tab:red", "third-order products, 18.75 and 37.5 MHz")):
+        bins = [on_bin(tone, *model_bench.FRONT_WINDOW) for tone in tones]
         axes.plot(frequency[bins] / 1e6, level[bins], marker, color=colour, markersize=7, label=label)
         for index in bins:
             axes.annotate(f"{level[index]:.1f}", (frequency[index] / 1e6, level[index]),
@@ -255,8 +262,8 @@ def main(argv=None):
                         help="values.csv with conversion_gain rows at every corner")
     parser.add_argument("--ac", default="build/signoff/plots_ac/spec/ac",
                         help="ac bench folder holding CORNER/ac.raw")
-    parser.add_argument("--twotone", default="build/signoff/twotone_levels/spec/twotone/tt_rf_dbm_-25.0/twotone.raw",
-                        help="two-tone record at tt")
+    parser.add_argument("--twotone", default="build/signoff/twotone_levels/spec/model/tt_rf_dbm_-30.0/front.raw",
+                        help="whole-mixer two-tone record of the model bench at tt")
     parser.add_argument("--layout", default="build/layout", help="folder holding CELL.gds")
     parser.add_argument("--layer-properties", default=str(kit_properties), help="kit .lyp file")
     parser.add_argument("--out", default="doc/plots", help="folder the PNG files go into")

@@ -30,14 +30,6 @@ WINDOW_LEAD = 40e-9
 OFFSET_START = 35e-9
 OFFSET_STOP = 45e-9
 
-# two-tone window: 100 ns settling, then 880 LO periods
-TWOTONE_START = 100e-9
-TWOTONE_STOP = 260e-9
-RF_TONES = (5.525e9, 5.53125e9)
-IF_TONES = (25e6, 31.25e6)
-IM3_TONES = (18.75e6, 37.5e6)
-SOURCE_OHMS = 100.0
-
 # noise sources and the output side of the estimate: the IF load and the Z
 # copies (M8 and M9 of each ccii)
 SOURCE_RESISTORS = {"rsrcp", "rsrcn"}
@@ -115,37 +107,6 @@ def conversion(folder):
     emit("centre_headroom_v", volts - measure.mean(time, raw.vector(plot, "v(xdut.xcore.xload.centre)"),
                                                    WINDOW_START, WINDOW_STOP))
     emit("cmfb_out_v", measure.mean(time, raw.vector(plot, "v(xdut.cm)"), WINDOW_START, WINDOW_STOP))
-
-
-def twotone(folder):
-    plot = load(folder, "twotone.raw")
-    time = raw.vector(plot, "time").real
-
-    def tones(first, second, frequencies):
-        values = raw.vector(plot, first) - raw.vector(plot, second)
-        return [measure.tone_amplitude(time, values, frequency, TWOTONE_START, TWOTONE_STOP)
-                for frequency in frequencies]
-
-    emf = tones("v(rfsp)", "v(rfsn)", RF_TONES)
-    port = tones("v(rfp)", "v(rfn)", RF_TONES)
-    fundamental = tones("v(ifp)", "v(ifn)", IF_TONES)
-    im3 = tones("v(ifp)", "v(ifn)", IM3_TONES)
-    if min(emf) <= 0 or min(port) <= 0 or min(fundamental) <= 0:
-        raise MeasureError("a tone is missing from the record")
-
-    # a product 160 dB under the tones is arithmetic noise, not a measurement
-    if min(im3) < 1e-8 * max(fundamental):
-        raise MeasureError("a third-order product is not resolved in the record")
-
-    # available power of each tone from the source EMF
-    available_dbm = 10 * math.log10(np.mean(emf) ** 2 / (8 * SOURCE_OHMS) / 1e-3)
-    fundamental_mean = float(np.mean(fundamental))
-    emit("tone_dbm", available_dbm)
-    emit("iip3_dbm", available_dbm + 10 * math.log10(fundamental_mean / float(np.mean(im3))))
-    emit("iip3_lower_dbm", available_dbm + 10 * math.log10(fundamental_mean / im3[0]))
-    emit("iip3_upper_dbm", available_dbm + 10 * math.log10(fundamental_mean / im3[1]))
-    emit("im3_dbc", 20 * math.log10(float(np.mean(im3)) / fundamental_mean))
-    emit("cg_db", 20 * math.log10(fundamental_mean / float(np.mean(port))))
 
 
 def ac(folder):
@@ -243,7 +204,7 @@ def startup(folder):
     emit("out_cm_v", float(nodes["common mode"][uniform > RUN_END - 40e-9].mean()))
 
 
-BENCHES = {"conversion": conversion, "twotone": twotone, "ac": ac, "stability": stability, "offset": offset,
+BENCHES = {"conversion": conversion, "ac": ac, "stability": stability, "offset": offset,
            "noise": noise, "startup": startup}
 
 

@@ -1,11 +1,10 @@
 // =============================================================================
 // blovey_tb.sv            Tones into the Blovey model, a record out
 // =============================================================================
-// Drives the model from a 100 ohm differential source with one or two tones
-// at IF, each of the available power +tone_dbm=P, and writes time, v_emf,
-// v_port and v_if every step from 40 ns to 200 ns into +record=FILE.
-//   +tones=1   25 MHz alone (conversion gain)
-//   +tones=2   25 and 31.25 MHz (the IF tones of 5.525 and 5.53125 GHz)
+// Drives the model from a 100 ohm differential source with two tones at
+// 25 and 31.25 MHz (the IF tones of 5.525 and 5.53125 GHz), each of the
+// available power +tone_dbm=P, and writes time, v_emf, v_port and v_if every
+// step from 0 to 200 ns into +record=FILE.
 
 `timescale 1ps / 1fs
 
@@ -13,14 +12,13 @@ module blovey_tb;
 
     localparam real STEP_PS    = 10.0;
     localparam real STOP_PS    = 200000.0;
-    localparam real RECORD_PS  = 40000.0;
     localparam real SOURCE_OHM = 100.0;
     localparam real PI         = 3.141592653589793;
 
     logic clk = 1'b0;
     real  v_emf = 0.0, v_port, i_if, v_if;
     real  tone_dbm, amplitude, t_s;
-    integer tones, fd;
+    integer fd;
     string record;
 
     blovey_model #(.STEP_PS(STEP_PS)) dut (
@@ -28,8 +26,6 @@ module blovey_tb;
 
     initial begin
         if (!$value$plusargs("tone_dbm=%f", tone_dbm)) $fatal(1, "tb: no +tone_dbm=P given");
-        if (!$value$plusargs("tones=%d", tones) || (tones != 1 && tones != 2))
-            $fatal(1, "tb: +tones must be 1 or 2");
         if (!$value$plusargs("record=%s", record)) $fatal(1, "tb: no +record=FILE given");
         fd = $fopen(record, "w");
         if (fd == 0) $fatal(1, "tb: cannot write %s", record);
@@ -39,10 +35,9 @@ module blovey_tb;
 
         for (real t_ps = 0.0; t_ps <= STOP_PS; t_ps += STEP_PS) begin
             t_s   = t_ps * 1.0e-12;
-            v_emf = amplitude * $cos(2.0 * PI * 25.0e6 * t_s);
-            if (tones == 2) v_emf += amplitude * $cos(2.0 * PI * 31.25e6 * t_s);
+            v_emf = amplitude * ($cos(2.0 * PI * 25.0e6 * t_s) + $cos(2.0 * PI * 31.25e6 * t_s));
             #(STEP_PS / 2.0) clk = 1'b1;
-            if (t_ps >= RECORD_PS) $fwrite(fd, "%.9e %.12e %.12e %.12e\n", t_s, v_emf, v_port, v_if);
+            $fwrite(fd, "%.9e %.12e %.12e %.12e\n", t_s, v_emf, v_port, v_if);
             #(STEP_PS / 2.0) clk = 1'b0;
         end
         $fclose(fd);

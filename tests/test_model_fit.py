@@ -156,16 +156,39 @@ def test_iip3_of_a_known_cubic():
     outputs, products = model_fit.two_tone_phasors(time, y, *WINDOW, LEAD)
     tone = model_fit.available_dbm(amplitude)
     intercept = model_fit.available_dbm(math.sqrt(4 / 3 * a / abs(c)))
-    assert model_fit.iip3_dbm(tone, outputs, products) == pytest.approx(intercept, abs=0.01)
-    assert model_fit.iip3_dbm(tone, outputs[::-1], products[::-1]) == \
-        pytest.approx(model_fit.iip3_dbm(tone, outputs, products), abs=1e-12)
+    lower, upper = model_fit.intercepts_dbm(tone, outputs, products)
+    assert lower == pytest.approx(intercept, abs=0.01)
+    assert upper == pytest.approx(intercept, abs=0.01)
+    assert model_fit.intercepts_dbm(tone, outputs[::-1], products[::-1]) == pytest.approx((upper, lower), abs=1e-12)
+
+
+def test_two_tone_figures_of_a_known_record():
+    emf, port = [0.02, 0.02j], [0.01, -0.01]
+    output, products = [0.1, 0.1j], [1e-4, 1e-4j]
+    figures = model_fit.two_tone_figures(emf, port, output, products)
+    assert figures["tone_dbm"] == pytest.approx(model_fit.available_dbm(0.02), abs=1e-12)
+    assert figures["cg_db"] == pytest.approx(20, abs=1e-9)
+    assert figures["iip3_dbm"] == pytest.approx(figures["tone_dbm"] + 30, abs=1e-9)
+    assert figures["im3_lower_dbc"] == pytest.approx(-60, abs=1e-9)
+    assert figures["im3_upper_dbc"] == pytest.approx(-60, abs=1e-9)
+
+
+@pytest.mark.parametrize("products", [[1e-4, 4e-4], [4e-4, 1e-4]])
+def test_iip3_is_that_of_the_worse_product_in_both_orders(products):
+    figures = model_fit.two_tone_figures([0.02, 0.02], [0.01, 0.01], [0.1, 0.1], products)
+    worse = figures["tone_dbm"] + 30 - 10 * math.log10(4)
+    assert figures["iip3_dbm"] == pytest.approx(worse, abs=1e-9)
+    assert figures["iip3_lower_dbm"] - figures["iip3_upper_dbm"] == \
+        pytest.approx(10 * math.log10(products[1] / products[0]), abs=1e-9)
 
 
 def test_iip3_unresolved_product_fails():
     with pytest.raises(MeasureError):
-        model_fit.iip3_dbm(-25, [1.0, 1.0], [1e-10, 1e-10])
+        model_fit.intercepts_dbm(-25, [1.0, 1.0], [1e-10, 1e-3])
     with pytest.raises(MeasureError):
-        model_fit.iip3_dbm(-25, [1.0, 1.0], [0.0, 0.0])
+        model_fit.intercepts_dbm(-25, [1.0, 1.0], [1e-3, 0.0])
+    with pytest.raises(MeasureError):
+        model_fit.two_tone_figures([0.02, 0.02], [0.0, 0.0], [0.1, 0.1], [1e-4, 1e-4])
 
 
 # -----------------------------------------------------------------------------

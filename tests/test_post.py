@@ -105,62 +105,6 @@ def test_garbled_record_fails(tmp_path, monkeypatch):
 
 
 # -----------------------------------------------------------------------------
-# Two-tone
-# -----------------------------------------------------------------------------
-
-def twotone_record(folder, emf=0.0503, fundamental=0.1, lower=1e-4, upper=1e-4, sign=1):
-    time = post.TWOTONE_START + np.arange(0, 160001) * STEP
-
-    def sines(amplitude, frequencies):
-        return sum(amplitude * np.sin(2 * math.pi * frequency * time + 0.3) for frequency in frequencies)
-
-    source = sines(emf, post.RF_TONES)
-    output = sign * (sines(fundamental, post.IF_TONES) + lower * np.sin(2 * math.pi * post.IM3_TONES[0] * time)
-                     + upper * np.sin(2 * math.pi * post.IM3_TONES[1] * time + 1.0))
-    write(folder / "twotone.raw", "Transient Analysis (linearized)", {
-        "time": time, "v(rfsp)": source / 2, "v(rfsn)": -source / 2, "v(rfp)": source / 4, "v(rfn)": -source / 4,
-        "v(ifp)": 0.6 + output / 2, "v(ifn)": 0.6 - output / 2})
-
-
-def test_twotone_known_intercept(tmp_path, capsys):
-    twotone_record(tmp_path)
-    assert post.main(["twotone", "--dir", str(tmp_path)]) == 0
-    values = figures(capsys)
-    tone = 10 * math.log10(0.0503 ** 2 / 800 / 1e-3)
-    assert values["tone_dbm"][0] == pytest.approx(tone, abs=1e-3)
-    assert tone == pytest.approx(-25, abs=0.01)
-    assert values["iip3_dbm"][0] == pytest.approx(tone + 30, abs=1e-3)
-    assert values["im3_dbc"][0] == pytest.approx(-60, abs=1e-3)
-    assert values["cg_db"][0] == pytest.approx(20 * math.log10(0.1 / (0.0503 / 2)), abs=1e-3)
-
-
-def test_twotone_products_in_both_orders(tmp_path, capsys):
-    results = []
-    for lower, upper in ((1e-4, 4e-4), (4e-4, 1e-4)):
-        twotone_record(tmp_path, lower=lower, upper=upper, sign=-1)
-        assert post.main(["twotone", "--dir", str(tmp_path)]) == 0
-        results.append(figures(capsys))
-    tone = results[0]["tone_dbm"][0]
-    assert results[0]["iip3_lower_dbm"][0] == pytest.approx(tone + 30, abs=1e-3)
-    assert results[0]["iip3_upper_dbm"][0] == pytest.approx(tone + 30 - 10 * math.log10(4), abs=1e-3)
-    assert results[1]["iip3_lower_dbm"][0] == pytest.approx(results[0]["iip3_upper_dbm"][0], abs=1e-6)
-    assert results[1]["iip3_upper_dbm"][0] == pytest.approx(results[0]["iip3_lower_dbm"][0], abs=1e-6)
-    assert results[0]["iip3_dbm"][0] == pytest.approx(tone + 10 * math.log10(0.1 / 2.5e-4), abs=1e-3)
-
-
-def test_twotone_missing_product_fails(tmp_path):
-    twotone_record(tmp_path, upper=0.0, lower=0.0)
-    assert post.main(["twotone", "--dir", str(tmp_path)]) == 1
-
-
-def test_twotone_short_record_fails(tmp_path):
-    twotone_record(tmp_path)
-    path = tmp_path / "twotone.raw"
-    path.write_bytes(path.read_bytes()[:20000])
-    assert post.main(["twotone", "--dir", str(tmp_path)]) == 1
-
-
-# -----------------------------------------------------------------------------
 # AC and stability
 # -----------------------------------------------------------------------------
 

@@ -1,9 +1,12 @@
-* front.sp                model bench: whole mixer at the real LO, X currents probed
+* front.sp                model bench: whole-mixer two-tone run, X currents probed
 * =============================================================================
-* blovey.model_bench puts the corner's header, the cell netlist and
-* netlist/blovey.spice in front of this deck. It is the conversion bench with a
-* 0 V probe in each X node, so that one run gives the transistor conversion
-* gain and the IF current into each CCII's X pin over the RF-port voltage.
+* blovey.model_bench puts the corner's header, the cell netlist,
+* netlist/blovey.spice and the tone amplitude (.param tone) in front of this
+* deck. It is the conversion bench with two RF tones and a 0 V probe in each X
+* node, so that one run gives the transistor conversion gain and intercept,
+* and the running front end's IF current into each CCII's X pin.
+
+.include $ROOT/benches/lo_source.inc
 
 * -----------------------------------------------------------------------------
 * Mixer as its two top-level blocks, X nodes probed
@@ -20,11 +23,15 @@ iref  vdd iref 20u
 cload ifp ifn 0.5p
 
 * -----------------------------------------------------------------------------
-* RF: -30 dBm available from 100 ohm differential, as the conversion bench
+* RF: two tones, each of emf amplitude 2 tone differential from 100 ohm
 * -----------------------------------------------------------------------------
+* 5.525 and 5.53125 GHz give IF tones of 25 and 31.25 MHz, whose third-order
+* products (18.75 and 37.5 MHz) fall on no second-order product.
 
-vrfp  rfsp 0 dc 0 sin(0  14.142m 5.525g 0 0 0)
-vrfn  rfsn 0 dc 0 sin(0 -14.142m 5.525g 0 0 0)
+vrf1p rfsp rf2p dc 0 sin(0  {tone} 5.525g   0 0 0)
+vrf2p rf2p 0    dc 0 sin(0  {tone} 5.53125g 0 0 0)
+vrf1n rfsn rf2n dc 0 sin(0 {-tone} 5.525g   0 0 0)
+vrf2n rf2n 0    dc 0 sin(0 {-tone} 5.53125g 0 0 0)
 rsrcp rfsp rfp 50
 rsrcn rfsn rfn 50
 
@@ -43,8 +50,10 @@ xlosrc lop lon lo_source
 set num_threads=1
 set filetype=binary
 
-* 100 ns settling, then 40 ns: 220 LO and 221 RF periods
-tran 1p 140n 100n 5p
+* 100 ns settling, then 160 ns: 880 LO periods, 4 and 5 IF periods. The
+* record starts 40 ns earlier, where the tones are read again for their
+* coherence check.
+tran 1p 260n 60n 5p
 linearize
 write front.raw v(rfsp) v(rfsn) v(rfp) v(rfn) v(ifp) v(ifn) i(vxp) i(vxn)
 .endc

@@ -27,8 +27,8 @@ set num_threads=1
 set filetype=binary
 
 * Each quasi-floating gate follows the tones through a 40 ns time constant,
-* so the window opens at 300 ns, as in the held front-end run. Then 160 ns:
-* 4 and 5 periods of the tones.
+* so the window opens at 300 ns. Then 160 ns: 4 and 5 periods of the tones.
+* The record holds the 40 ns before it for the coherence check.
 tran 10p 460n 0 50p
 linearize
 write tia.raw v(ifp) v(ifn) i(vxp) i(vxn)
