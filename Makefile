@@ -40,7 +40,7 @@ layout: $(LAYOUTS)
 # Magic exits with status 0 even when the script stops on an error. The GDS
 # is written last, so a missing file is the failure. Magic also leaves
 # EXTBlock and nSD off its rppd and rhigh cells, which are added afterwards.
-build/layout/%.gds: layout/%.tcl blovey/resistor_marks.py
+build/layout/%.gds: layout/%.tcl blovey/resistor_marks.py | setup
 	@mkdir -p build/layout
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1
@@ -56,18 +56,20 @@ kit-rules: $(LAYOUTS)
 # -----------------------------------------------------------------------------
 
 # main job: the conversion bench at the typical corner
-sim: netlists layout
+sim: setup netlists layout
 	signoff sim $(MAINCONFIG) conversion --corner tt
 
 # one bench at one corner while designing: make bench BENCH=ac CORNER=ss_cold
 BENCH  ?= conversion
 CORNER ?= tt
-bench: netlists layout
+bench: setup netlists layout
 	signoff sim $(MAINCONFIG) $(BENCH) --corner $(CORNER)
 
-# Python packages that the measurement code and its tests import
+# Python packages that the layout step, the measurement code and the tests
+# import, installed into whichever python3 comes first on PATH
 setup:
-	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy klayout
+	@$(PYTHON) -c 'import numpy, pytest, klayout.db' 2>/dev/null || \
+	    $(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy klayout
 
 test: setup
 	$(PYTHON) -m pytest -q tests
