@@ -377,6 +377,13 @@ ccii           100.58 by 46.29   4655.8 um2   common-centroid X and Z arrays,
 
 The drawn core (one quad and two CCIIs) covers 9383 um2.
 
+Every matched array of the CCII is common-centroid in its gate positions,
+and the layout script stops on an order that is not. M9's odd finger leaves
+a dummy at the right end of the PMOS X and Z array, so a source dummy is
+placed at the fourth gate from the left and an x dummy at the fourth gate
+from the right. The array's 39 gates then put the X and Z centroids both on
+the centre gate.
+
 .. image:: plots/layout_switch_quad.png
 
 .. image:: plots/layout_ccii.png

@@ -35,14 +35,19 @@ set resistor(R2) {2 10}
 # R1 is drawn as equal straight segments in series, which LVS merges
 set segments(R1) 3
 
-# Drain stripe order of the arrays with end dummies, one letter a stripe and
-# two fingers a stripe: A is M2 and B is M3, x is the X device and z its Z
-# copy. When the pair's finger counts add to an odd number, the last stripe
-# drives one finger and the end dummy beside it. The mirror has no dummies,
-# and its order lists every stripe: a is M4, b is M5 and S a source.
+# Drain stripe order of the input pair and the NMOS array, with end dummies,
+# one letter a stripe and two fingers a stripe: A is M2 and B is M3, x is the
+# X device and z its Z copy. The PMOS array and the mirror list every stripe,
+# with S a source, a for M4 and b for M5. A gate between two stripes of one
+# net is a dummy.
+#
+# M9's odd finger leaves a z dummy at the right end of the PMOS array, and no
+# order with dummies only at the ends can then centre X and Z together. A
+# source dummy fourth from the left and an x dummy fourth from the right
+# balance it, so that both centroids fall on the centre gate.
 set order(pair)   ABBAABBAABBAABBA
 set order(nmos)   zxzzzxzzxzzzxz
-set order(pmos)   zxzzxzzzxzzzxzzzxz
+set order(pmos)   SSzSSxSzSzSzSxSzSzSxSzSzSxSzSzSzSzSxxSzz
 set order(mirror) aSbSaSbSa
 
 foreach {name width length fingers} $devices {
@@ -120,30 +125,17 @@ proc place {key type device_width device_length fingers gates x y} {
 }
 
 # stripe owners of an array with a dummy at each end: S is a source
-proc array_owners {pattern odd} {
+proc array_owners {pattern} {
     set owners {S S}
     foreach letter [split $pattern ""] {
         lappend owners $letter S
     }
-    if {$odd} {
-        lset owners end [lindex $owners end-1]
-    } else {
-        lappend owners S
-    }
+    lappend owners S
     return $owners
 }
 
-proc fingers_of {pattern letter odd} {
-    set total 0
-    foreach owner [split $pattern ""] {
-        if {$owner eq $letter} {
-            incr total 2
-        }
-    }
-    if {$odd && [string index $pattern end] eq $letter} {
-        incr total -1
-    }
-    return $total
+proc fingers_of {pattern letter} {
+    return [expr {2 * [regexp -all $letter $pattern]}]
 }
 
 proc check_fingers {pattern device drawn} {
@@ -153,20 +145,32 @@ proc check_fingers {pattern device drawn} {
     }
 }
 
-proc check_order {pattern letter device odd} {
-    check_fingers $pattern $device [fingers_of $pattern $letter $odd]
+proc check_order {pattern letter device} {
+    check_fingers $pattern $device [fingers_of $pattern $letter]
 }
 
-# fingers beside each stripe of a list with no dummies
+# fingers between a source and a stripe of the letter, in a list of every stripe
 proc check_stripes {pattern letter device} {
-    set stripes [split $pattern ""]
-    set drawn 0
-    for {set k 0} {$k < [llength $stripes]} {incr k} {
-        if {[lindex $stripes $k] eq $letter} {
-            incr drawn [expr {($k > 0) + ($k < [llength $stripes] - 1)}]
+    set drawn [regexp -all "S$letter" $pattern]
+    incr drawn [regexp -all "${letter}S" $pattern]
+    check_fingers $pattern $device $drawn
+}
+
+# gate offsets from the array's centre, in half fingers
+proc check_centroid {key owners letters} {
+    set fingers [expr {[llength $owners] - 1}]
+    foreach letter $letters {
+        set offset 0
+        for {set finger 0} {$finger < $fingers} {incr finger} {
+            set pair [lrange $owners $finger [expr {$finger + 1}]]
+            if {[lsort $pair] eq [lsort [list S $letter]]} {
+                incr offset [expr {2 * $finger + 1 - $fingers}]
+            }
+        }
+        if {$offset != 0} {
+            error "$letter gates of $key are not centred on the array ($offset half fingers summed)"
         }
     }
-    check_fingers $pattern $device $drawn
 }
 
 proc check_match {first second} {
@@ -310,9 +314,9 @@ set r1_segment  [expr {double($r1_length) / $segments(R1)}]
 set r1_pitch    [expr {$r1_width + 0.48}]
 set r1_ring_top [expr {1.58 + $segments(R1) * $r1_pitch - 0.48}]
 
-set pmos_fingers   [expr {$finger_count(M7) + $finger_count(M9) + 2}]
 set nmos_fingers   [expr {$finger_count(M6) + $finger_count(M8) + 2}]
 set pair_fingers   [expr {$finger_count(M2) + $finger_count(M3) + 2}]
+set pmos_fingers   [expr {[string length $order(pmos)] - 1}]
 set mirror_fingers [expr {[string length $order(mirror)] - 1}]
 
 set pmos_span [expr {[outline_width $pmos_fingers $gate_length(M7)] + $gap(rings) \
@@ -339,18 +343,16 @@ foreach {first second} {M2 M3 M4 M5 M6 M8 M7 M9} {
     check_match $first $second
 }
 foreach letter {A B} device {M2 M3} {
-    check_order $order(pair) $letter $device 0
+    check_order $order(pair) $letter $device
+}
+foreach letter {x z} device {M6 M8} {
+    check_order $order(nmos) $letter $device
+}
+foreach letter {x z} device {M7 M9} {
+    check_stripes $order(pmos) $letter $device
 }
 foreach letter {a b} device {M4 M5} {
     check_stripes $order(mirror) $letter $device
-}
-set nmos_odd [expr {($finger_count(M6) + $finger_count(M8)) % 2}]
-set pmos_odd [expr {($finger_count(M7) + $finger_count(M9)) % 2}]
-foreach letter {x z} device {M6 M8} {
-    check_order $order(nmos) $letter $device $nmos_odd
-}
-foreach letter {x z} device {M7 M9} {
-    check_order $order(pmos) $letter $device $pmos_odd
 }
 
 # -----------------------------------------------------------------------------
@@ -382,18 +384,23 @@ place tail pmos $finger_width(M1) $gate_length(M1) $finger_count(M1) 0 \
 # Source and drain straps
 # -----------------------------------------------------------------------------
 # Band heights are above each outline's bottom. The vss band of the mirror
-# lies at the height of the X array's, so one strap serves the NMOS row.
+# lies at the height of the X array's, so one strap serves the NMOS row. The
+# PMOS array has vdd at the bottom and x on top, next to the gate pads of its
+# inner dummies.
 
-set owners(pmos)   [array_owners $order(pmos) $pmos_odd]
-set owners(nmos)   [array_owners $order(nmos) $nmos_odd]
-set owners(pair)   [array_owners $order(pair) 0]
+set owners(pmos)   [split $order(pmos) ""]
+set owners(nmos)   [array_owners $order(nmos)]
+set owners(pair)   [array_owners $order(pair)]
 set owners(mirror) [split $order(mirror) ""]
 set owners(tail)   S
 for {set finger 0} {$finger < $finger_count(M1)} {incr finger} {
     lappend owners(tail) [expr {$finger % 2 ? "S" : "D"}]
 }
+foreach {key letters} {pair {A B} nmos {x z} pmos {x z} mirror {a b}} {
+    check_centroid $key $owners($key) $letters
+}
 
-set bands(pmos) [split_bands pmos {vdd x z}]
+set bands(pmos) [split_bands pmos {vdd z x}]
 set bands(nmos) [split_bands nmos {vss x z}]
 set bands(m10)  $bands(pmos)
 set bands(m11)  [concat [lrange $bands(nmos) 0 2] pq [lrange $bands(nmos) 4 5]]
@@ -432,27 +439,34 @@ foreach key {mirror m11 tail} {
 # end dummies tie their gates to the outer stripe, so that each one is
 # shorted whole and drops out of LVS.
 
+# bottom and top gate pads, 0.29 um tall
+proc gate_pads {key} {
+    global edge_bottom array_finger_width
+    set bottom [expr {$edge_bottom($key) + 0.225}]
+    set top    [expr {$edge_bottom($key) + $array_finger_width($key) + 0.665}]
+    return [list $bottom [expr {$bottom + 0.29}] $top [expr {$top + 0.29}]]
+}
+
 proc array_gates {key owners sides} {
-    global edge_left edge_right edge_bottom edge_top array_finger_width array_fingers
-    set bottom_low  [expr {$edge_bottom($key) + 0.225}]
-    set bottom_high [expr {$edge_bottom($key) + 0.515}]
-    set top_low     [expr {$edge_bottom($key) + $array_finger_width($key) + 0.665}]
-    set top_high    [expr {$edge_bottom($key) + $array_finger_width($key) + 0.955}]
+    global edge_left edge_right edge_bottom edge_top array_fingers
+    lassign [gate_pads $key] bottom_low bottom_high top_low top_high
     set strap(top)    [list [expr {$edge_top($key) + 0.26}] [expr {$edge_top($key) + 0.66}]]
     set strap(bottom) [list [expr {$edge_bottom($key) - 0.66}] [expr {$edge_bottom($key) - 0.26}]]
 
     for {set finger 0} {$finger < $array_fingers($key)} {incr finger} {
         set x [gate_x $key $finger]
-        set owner [lindex $owners $finger]
-        if {$owner eq "S"} {
-            set owner [lindex $owners [expr {$finger + 1}]]
-        }
-        if {$owner eq "S" || ($finger == $array_fingers($key) - 1)} {
+        set left  [lindex $owners $finger]
+        set right [lindex $owners [expr {$finger + 1}]]
+        set owner [expr {$left eq "S" ? $right : $left}]
+        if {$left eq $right && ($finger == 0 || $finger == $array_fingers($key) - 1)} {
             set sx [stripe_x $key [expr {$finger == 0 ? 0 : $array_fingers($key)}]]
             foreach {low high} [list $bottom_low $bottom_high $top_low $top_high] {
                 rect metal2 [expr {min($sx, $x) - 0.1}] $low [expr {max($sx, $x) + 0.1}] $high
             }
             rect metal2 [expr {$sx - 0.1}] $bottom_low [expr {$sx + 0.1}] $top_high
+            continue
+        }
+        if {$left eq $right} {
             continue
         }
         lassign $strap([dict get $sides $owner]) low high
@@ -475,11 +489,40 @@ proc array_gates {key owners sides} {
     return $used
 }
 
+# Inner dummies tie their gates to their own net's band, which must be the
+# lowest or the highest, by Via2 on the nearer pad and a Metal3 jog. Metal2
+# from the pad to the stripe would come too close to the next gate.
+proc tie_dummies {key owners nets} {
+    global bands array_fingers
+    lassign [gate_pads $key] bottom_low bottom_high top_low top_high
+    for {set finger 1} {$finger < $array_fingers($key) - 1} {incr finger} {
+        set letter [lindex $owners $finger]
+        if {$letter ne [lindex $owners [expr {$finger + 1}]]} {
+            continue
+        }
+        set net [dict get $nets $letter]
+        lassign [band $key $net] low high
+        set x [gate_x $key $finger]
+        rect metal2 [expr {$x - 0.1}] [expr {$bottom_low - 0.5}] [expr {$x + 0.1}] $bottom_high
+        rect metal2 [expr {$x - 0.1}] $top_low [expr {$x + 0.1}] [expr {$top_high + 0.5}]
+        if {$net eq [lindex $bands($key) 0]} {
+            rect via2 [expr {$x - 0.1}] $bottom_low [expr {$x + 0.1}] $bottom_high
+            rect metal3 [expr {$x - 0.15}] [expr {$bottom_low - 0.05}] [expr {$x + 0.15}] $high
+        } elseif {$net eq [lindex $bands($key) end-2]} {
+            rect via2 [expr {$x - 0.1}] $top_low [expr {$x + 0.1}] $top_high
+            rect metal3 [expr {$x - 0.15}] $low [expr {$x + 0.15}] [expr {$top_high + 0.05}]
+        } else {
+            error "dummy at finger $finger of $key has no pad beside the $net band"
+        }
+    }
+}
+
 set pair_straps [array_gates pair $owners(pair) {A top B bottom}]
 set y_strap     [dict get $pair_straps top]
 set xs_strap    [dict get $pair_straps bottom]
 set n1_strap    [dict get [array_gates nmos $owners(nmos) {x top z top}] top]
 set pg_strap    [dict get [array_gates pmos $owners(pmos) {x top z top}] top]
+tie_dummies pmos $owners(pmos) {S vdd x x z z}
 
 # -----------------------------------------------------------------------------
 # Passives
