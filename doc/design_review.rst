@@ -217,3 +217,133 @@ the row, bench or run that now covers it.
      - minor
      - The generators were retired, and the schematics are the sources
      - review of the schematics, each device with the reason for its size
+
+4. Review of the drawn core and the model
+-----------------------------------------
+
+The landing with the drawn quad and CCII, the real-number model and the
+datasheet was reviewed by one clean-clone CI run, by reading the layout
+scripts, the extracted netlists and the fault patches, and by rerunning the
+extracted conversion deck with other sources. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - Every LO source repeated a PWL every 181.818 ps, so the LO ran at
+       5.5000055 GHz and each IF tone sat 5.5 kHz low. A DFT at the nominal
+       IF then leaked each tone into the product bins at -58 to -61 dBc, which
+       made the product asymmetry, the dip at -25 dBm and the model's
+       "memory"
+     - serious
+     - Every deck takes its LO from benches/lo_source.inc, whose PWL times
+       come from one period parameter of 1/5.5 GHz. Every tone read by DFT is
+       read again over the window moved earlier, and a tone whose phase
+       turns more than 0.05 degrees across its window is refused
+     - tests of blovey.measure (a tone 5.5 kHz off fails, an exact one
+       passes, a -70 dBc product is read within 0.1 dB), every conversion
+       and two-tone run, make twotone-levels
+   * - 19
+     - The model's IIP3 was 2.4 to 2.8 dB optimistic at the slow corners,
+       because G3 came from a held front end with the gates at vdd
+     - serious
+     - The model bench's whole-mixer run is a two-tone run with the X
+       currents probed, which gives Gc, G3, the transistor gain and the
+       transistor IIP3 together. The separate two-tone bench is retired
+     - rows iip3, iip3_transistors, iip3_transistors_hot_low and
+       model_iip3_fidelity (model less transistors within 1 dB) at every
+       corner
+   * - 20
+     - Start-up was not shown at five crossings and CI ran 52 minutes, with
+       a 5 ps step limit held through the 400 ns with the LO absent
+     - serious
+     - The startup transient drops the step limit, so the LO's own
+       breakpoints pace the steps once it runs
+     - row startup at every corner, make crossings with startup at every
+       crossing, the CI time in the README
+   * - 21
+     - Gain of 10.55 dB at ss, 85 C, 1.08 V and a running gate peak of
+       1.481 V at ss, -40 C, 1.32 V
+     - minor
+     - None required. No later change may take either closer to its row
+     - rows conversion_gain_hot_low and lo_gate_peak_high_supply
+   * - 22
+     - make sim stopped on a fresh machine with "No module named 'klayout'"
+     - serious
+     - make setup installs NumPy, pytest and klayout when they do not
+       import, and the layout, sim and bench targets depend on it
+     - make sim run in an empty Python environment
+   * - 23
+     - The PMOS X and Z array of the drawn CCII was not common-centroid
+       (X stripes at 8.2 against 8.6 for Z)
+     - minor
+     - A symmetric stripe order in layout/ccii.tcl
+     - signoff/ccii.toml (DRC, LVS, extraction, Zx row)
+   * - 24
+     - The kit deck's wide-line spacing check is shielded, so two wide lines
+       0.20 um apart pass it
+     - minor
+     - None in the design. The pending row drc_wide_spacing ('tool:') stays
+     - make kit-rules on every drawn cell
+
+5. Review of the power-down and quadrature plan
+-----------------------------------------------
+
+The plan's power-down pin and its quadrature variant were reviewed once, from
+the specification and the plan alone, with short schematic-level decks of the
+kit's lv devices and ideal input edges. Its figures are first-cut numbers.
+None of the parts below is built yet, so each run named is one still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (not yet built)
+   * - 25
+     - NAND2 gates cannot form 45 ps windows. FO4 is about 83 ps at ss,
+       -40 C, 1.08 V, a NAND2 slice lifted a 16 um gate to 0.39 V at most
+       there, and at ff, 85 C, 1.32 V adjacent windows overlapped by 12.9 ps
+     - serious
+     - The window is formed at the switch (series switches on the I and Q
+       phases, or AC drive biased below threshold by a replica), compared on
+       lo_quadrature alone before the variant is built
+     - rows of window length, overlap and gap of signoff/lo_quadrature.toml
+   * - 26
+     - The I/Q gain plan misses 10 dB at the slow corners. The 25 % waveform
+       costs 3.0 dB and a lower gate overdrive another 2.0 to 2.6 dB
+     - serious
+     - About 4.5 dB more of k RL or twice the switch width, closed against
+       bandwidth, compression and LO power
+     - gain rows of blovey_iq, ss at 85 C and 1.08 V included
+   * - 27
+     - The LO power was halved by a false claim. Each of eight gates is
+       still charged once a period, about 16.6 mW at least against 14 mW
+     - serious
+     - The LO cell is costed from transistor runs, and its power row is set
+       only once the cell is chosen
+     - power figure of the lo_quadrature bench
+   * - 28
+     - The image-rejection formula gave 0 dB for a perfect mixer, and a
+       phase-only bench is blind to I/Q skew, which moves window widths
+     - serious
+     - IRR = (1 + 2 g cos t + g^2) / (1 - 2 g cos t + g^2) from the complex
+       fundamental of each output's commutation waveform, with a test at
+       g = 1.01, t = 1 degree (39.96 dB) in both orders
+     - image-rejection row of lo_quadrature and of blovey_iq
+   * - 29
+     - The simulation time did not close. An I/Q start-up run would take 40
+       to 56 minutes a corner
+     - serious
+     - Start-up without a forced step while the LO is absent, the I/Q IIP3
+       on the model, and each configuration budgeted by its longest run
+     - CI time recorded in the README
