@@ -100,7 +100,7 @@ crossings: netlists layout
 twotone-levels: netlists layout
 	@mkdir -p build
 	signoff sim $(MAINCONFIG) model --corner tt,ss_cold,ss_cold_lowrc,ff_hot --at rf_dbm=-35,-30,-25 \
-	    -j 3 --out build/signoff/twotone_levels 2>&1 | tee build/twotone_levels.log; \
+	    -j $(JOBS) --out build/signoff/twotone_levels 2>&1 | tee build/twotone_levels.log; \
 	exit $${PIPESTATUS[0]}
 
 # -----------------------------------------------------------------------------

@@ -6,11 +6,10 @@
 # It simulates two decks of benches/model at that corner:
 #
 #   front.sp  the whole mixer at the real LO with two RF tones and the X nodes
-#             probed: the transistor conversion gain and intercept, Zin, and
-#             the cubic of the running front end from RF-port voltage to X
-#             current (Gc, G3)
-#   tia.sp    two current tones into the X nodes of the held core: the
-#             transimpedance cubic r3, and an ac sweep for r1 and fp
+#             probed: the transistor conversion gain and intercept, Zin, Gc
+#             (X current over RF-port voltage) and the cubic of the whole
+#             running chain, referred to the RF port (G3)
+#   tia.sp    an ac sweep of the held core driven at X: r1 and fp
 #
 # It writes model_params.txt, runs the model (model/*.sv) in Icarus with the
 # same two tones, and prints the figures of both. The tone level is
@@ -39,12 +38,9 @@ SOURCE_OHMS = 100.0
 TWO_TONE_DBM = -30.0
 
 # windows and the leads of their coherence checks: the whole mixer after
-# 100 ns of settling, 880 LO periods; the transimpedance run after its
-# quasi-floating gates have settled; the model after its pole has settled
+# 100 ns of settling, 880 LO periods; the model after its pole has settled
 FRONT_WINDOW = (100e-9, 260e-9)
 FRONT_LEAD = 40e-9
-TIA_WINDOW = (300e-9, 460e-9)
-TIA_LEAD = 40e-9
 MODEL_WINDOW = (40e-9, 200e-9)
 MODEL_LEAD = 20e-9
 
@@ -160,7 +156,16 @@ def front_phasors(plot):
 
 
 def front_figures(phasors):
-    """Transistor two-tone figures, Zin and the running front end's cubic."""
+    """Transistor two-tone figures, Zin, Gc and the chain's cubic.
+
+    The output products of the running mixer stand within a few degrees of
+    its linear path, while those of the X current turn tens of degrees in
+    opposite senses (design notes, 8.6): the front end and the transimpedance
+    stage each have memory that the other cancels. The chain's cubic is
+    therefore taken whole, from the output over the RF-port voltage, and
+    referred to the port through Gc: G3 = Gc c / a. The X current's own cubic
+    is kept as g3_front, the front end's share.
+    """
     figures = model_fit.two_tone_figures(phasors["emf"], phasors["port"], phasors["output"],
                                          phasors["products"], SOURCE_OHMS)
     impedances = []
@@ -168,40 +173,34 @@ def front_figures(phasors):
         if abs(port) <= 0 or abs(emf - port) <= 0:
             raise MeasureError("front: an RF tone is missing from the record")
         impedances.append(SOURCE_OHMS * port / (emf - port))
-    gc, g3, quadrature = model_fit.cubic(phasors["port"], phasors["current"], phasors["current_products"])
-    figures.update(zin=complex(np.mean(impedances)), gc=gc, g3=g3, quadrature=quadrature,
-                   current=float(np.mean(np.abs(phasors["current"]))))
+    gc, g3_front, front_quadrature = model_fit.cubic(phasors["port"], phasors["current"],
+                                                     phasors["current_products"])
+    a, c, quadrature = model_fit.cubic(phasors["port"], phasors["output"], phasors["products"])
+    figures.update(zin=complex(np.mean(impedances)), gc=gc, g3=gc * c / a, quadrature=quadrature,
+                   g3_front=g3_front, front_quadrature=front_quadrature)
     return figures
 
 
 def front(folder, header, netlist, tone_dbm):
     simulate("front", folder, header, netlist, {"tone": emf_amplitude(tone_dbm) / 2})
     figures = front_figures(front_phasors(raw.single(folder / "front.raw")))
-    note(f"running front end: Gc {figures['gc'] * 1e3:.4g} mS, G3 {figures['g3']:.4g} A/V^3, "
-         f"cubic {figures['quadrature']:.0f} deg off phase")
+    note(f"running mixer: Gc {figures['gc'] * 1e3:.4g} mS, chain G3 {figures['g3']:.4g} A/V^3, "
+         f"{figures['quadrature']:.0f} deg off phase; X current alone {figures['g3_front']:.4g} A/V^3, "
+         f"{figures['front_quadrature']:.0f} deg off phase")
     return figures
 
 
-def tia(folder, header, netlist, itone):
-    simulate("tia", folder, header, netlist, {"itone": itone})
-    plot = raw.single(folder / "tia.raw")
-    time = raw.vector(plot, "time").real
-    current, _ = model_fit.two_tone_phasors(time, x_current(plot), *TIA_WINDOW, TIA_LEAD)
-    output, products = model_fit.two_tone_phasors(time, difference(plot, "v(ifp)", "v(ifn)"),
-                                                  *TIA_WINDOW, TIA_LEAD)
-    a, c, quadrature = model_fit.cubic(current, output, products)
-    note(f"transimpedance: {a:.5g} ohm at the tones, r3/r1 {c / a:.4g} 1/A^2, cubic {quadrature:.0f} deg off phase")
+def tia(folder, header, netlist):
+    """r1 and fp of the transimpedance stage from its ac sweep."""
+    simulate("tia", folder, header, netlist, {})
     sweep = raw.single(folder / "tia_ac.raw")
     frequency = raw.vector(sweep, "frequency").real
     response = (raw.vector(sweep, "v(ifp)") - raw.vector(sweep, "v(ifn)")) / \
         ((raw.vector(sweep, "i(vxp)") - raw.vector(sweep, "i(vxn)")) / 2)
     r1, fp = model_fit.single_pole(frequency, response, model_fit.TONES[0])
-    return {"r1": r1, "r3": r1 * c / a, "fp": fp}
+    note(f"transimpedance: r1 {r1:.5g} ohm, pole {fp / 1e6:.4g} MHz")
+    return {"r1": r1, "fp": fp}
 
-
-# -----------------------------------------------------------------------------
-# Model runs
-# -----------------------------------------------------------------------------
 
 def compile_model(folder):
     binary = folder / "model.vvp"
@@ -257,11 +256,13 @@ def bench():
     emit("im3_upper_dbc", transistors["im3_upper_dbc"])
     emit("gc_ms", transistors["gc"] * 1e3)
 
-    # transimpedance cubic at the running X current per tone
-    stage = tia(folder, header, netlist, transistors["current"])
+    emit("cubic_quadrature_deg", transistors["quadrature"])
+
+    # transimpedance and IF pole
+    stage = tia(folder, header, netlist)
     values = {"zin_re_ohm": transistors["zin"].real, "zin_im_ohm": transistors["zin"].imag,
               "gc_s": transistors["gc"], "g3_s_per_v2": transistors["g3"], "r1_ohm": stage["r1"],
-              "r3_ohm_per_a2": stage["r3"], "fp_hz": stage["fp"]}
+              "fp_hz": stage["fp"]}
     params_file = folder / "model_params.txt"
     model_fit.write_parameters(params_file, values)
     for name in model_fit.PARAMETERS:

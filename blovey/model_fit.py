@@ -16,7 +16,7 @@ TONES = (25e6, 31.25e6)
 PRODUCTS = (2 * TONES[0] - TONES[1], 2 * TONES[1] - TONES[0])
 
 # parameters that the model reads, in the order the file lists them
-PARAMETERS = ("zin_re_ohm", "zin_im_ohm", "gc_s", "g3_s_per_v2", "r1_ohm", "r3_ohm_per_a2", "fp_hz")
+PARAMETERS = ("zin_re_ohm", "zin_im_ohm", "gc_s", "g3_s_per_v2", "r1_ohm", "fp_hz")
 
 
 # -----------------------------------------------------------------------------

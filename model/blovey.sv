@@ -6,8 +6,13 @@
 //
 //   source and port     v_port = v_emf |Zin / (Zin + Rs)|,  Rs = 100 ohm
 //   front end           i_if   = Gc v_port + G3 v_port^3
-//   transimpedance      v_tia  = r1 i_if + r3 i_if^3
+//   transimpedance      v_tia  = r1 i_if
 //   IF pole             dv_if/dt = 2 pi fp (v_tia - v_if)
+//
+// G3 is the cubic of the whole running chain, referred to the RF port: the
+// front end's and the transimpedance stage's third-order products each turn
+// with the tone spacing, and only their sum at the output stands in phase
+// with the linear path, so the chain's cubic sits in one memoryless term.
 //
 // Every parameter is read from the file named by +params=FILE, which
 // blovey.model_bench writes from the block simulations of one corner. A
@@ -30,8 +35,8 @@ module blovey_model #(
 
     // parameters of the corner
     real zin_re_ohm, zin_im_ohm;             // RF-port impedance at 5.525 GHz
-    real gc_s, g3_s_per_v2;                  // front-end conversion and its cubic
-    real r1_ohm, r3_ohm_per_a2;              // transimpedance and its cubic
+    real gc_s, g3_s_per_v2;                  // front-end conversion, the chain's cubic
+    real r1_ohm;                             // transimpedance
     real fp_hz;                              // IF pole
 
     real divider;                            // |Zin / (Zin + Rs)|
@@ -69,7 +74,6 @@ module blovey_model #(
         gc_s          = parameter_value(file, "gc_s");
         g3_s_per_v2   = parameter_value(file, "g3_s_per_v2");
         r1_ohm        = parameter_value(file, "r1_ohm");
-        r3_ohm_per_a2 = parameter_value(file, "r3_ohm_per_a2");
         fp_hz         = parameter_value(file, "fp_hz");
         if (gc_s <= 0.0 || r1_ohm <= 0.0 || fp_hz <= 0.0)
             $fatal(1, "model: gc_s, r1_ohm and fp_hz must be positive");
@@ -87,7 +91,7 @@ module blovey_model #(
     always @(posedge clk) begin
         v_port = divider * v_emf;
         i_if   = gc_s * v_port + g3_s_per_v2 * v_port ** 3;
-        v_tia  = r1_ohm * i_if + r3_ohm_per_a2 * i_if ** 3;
+        v_tia  = r1_ohm * i_if;
         v_if   = v_if + pole_step * (v_tia - v_if);
     end
 

@@ -13,7 +13,7 @@ from blovey.model_bench import BenchError
 from rawfiles import write
 
 VALUES = {"zin_re_ohm": 80.0, "zin_im_ohm": -30.0, "gc_s": 4e-3, "g3_s_per_v2": -0.05,
-          "r1_ohm": 1300.0, "r3_ohm_per_a2": -2e5, "fp_hz": 4e8}
+          "r1_ohm": 1300.0, "fp_hz": 4e8}
 
 
 def divider(values):
@@ -35,9 +35,10 @@ def signal(time, phasors, frequencies):
                for phasor, frequency in zip(phasors, frequencies))
 
 
-def front_record(folder, gc=4e-3, g3=-0.05, fundamental=0.1, lower=1e-4, upper=1e-4, sign=1):
+def front_record(folder, gc=4e-3, g3=-0.05, fundamental=0.1, lower=1e-4, upper=1e-4, sign=1, r1=None):
     """front.raw of a mixer whose X current is gc x + g3 x^3 of the port
-    voltage x, turned by an LO phase, and whose output products are given."""
+    voltage x, turned by an LO phase, and whose output products are given,
+    or with r1 given, whose output is r1 times the X current."""
     time = model_bench.FRONT_WINDOW[0] - model_bench.FRONT_LEAD + np.arange(0, 100001) * STEP
     emf = [EMF * complex(math.cos(0.3), math.sin(0.3)), EMF * complex(math.cos(-1.1), math.sin(-1.1))]
     port = [value * ZIN / (ZIN + 100) for value in emf]
@@ -48,6 +49,8 @@ def front_record(folder, gc=4e-3, g3=-0.05, fundamental=0.1, lower=1e-4, upper=1
                turn * 0.75 * g3 * x1 ** 2 * x2.conjugate(),
                turn * 0.75 * g3 * x2 ** 2 * x1.conjugate()]
     output = [fundamental, 1j * fundamental, lower * (0.6 - 0.8j), upper * (-0.8 + 0.6j)]
+    if r1 is not None:
+        output = [r1 * value for value in current]
     frequencies = model_fit.TONES + model_fit.PRODUCTS
     source = signal(time, emf, model_bench.RF_TONES)
     node = signal(time, port, model_bench.RF_TONES)
@@ -78,6 +81,14 @@ def test_front_known_figures(tmp_path):
 def test_front_end_cubic_through_the_lo_phase(tmp_path, g3):
     figures = front_figures(front_record(tmp_path, g3=g3))
     assert figures["gc"] == pytest.approx(4e-3, rel=1e-5)
+    assert figures["g3_front"] == pytest.approx(g3, rel=1e-4)
+    assert figures["front_quadrature"] < 0.01
+
+
+@pytest.mark.parametrize("g3", [-0.05, 0.05, -0.1])
+def test_chain_cubic_referred_to_the_port(tmp_path, g3):
+    # output r1 times the X current: the chain's cubic is the front end's
+    figures = front_figures(front_record(tmp_path, g3=g3, r1=1300.0))
     assert figures["g3"] == pytest.approx(g3, rel=1e-4)
     assert figures["quadrature"] < 0.01
 
@@ -154,7 +165,7 @@ def parameters(tmp_path, values):
 
 
 def test_conversion_gain_is_gc_r1_and_the_pole(tmp_path, binary):
-    linear = dict(VALUES, g3_s_per_v2=0.0, r3_ohm_per_a2=0.0, fp_hz=1.5e8)
+    linear = dict(VALUES, g3_s_per_v2=0.0, fp_hz=1.5e8)
     cubic = dict(linear, g3_s_per_v2=1e-6)
     figures = model_bench.model_figures(tmp_path, binary, parameters(tmp_path, cubic), -30)
     pole = [1 / math.sqrt(1 + (tone / linear["fp_hz"]) ** 2) for tone in model_fit.TONES]
@@ -169,12 +180,10 @@ def test_port_voltage_is_the_divided_emf(tmp_path, binary):
     assert time[0] == 0.0 and time[-1] == pytest.approx(200e-9)
 
 
-@pytest.mark.parametrize("g3, r3", [(-0.05, -2e5), (0.05, -2e5), (-0.1, 0.0), (0.0, -4e5)])
-def test_iip3_of_the_cascade(tmp_path, binary, g3, r3):
-    values = dict(VALUES, g3_s_per_v2=g3, r3_ohm_per_a2=r3)
-    gc, r1 = values["gc_s"], values["r1_ohm"]
-    cubic = r1 * g3 + r3 * gc ** 3
-    port = math.sqrt(4 / 3 * r1 * gc / abs(cubic))
+@pytest.mark.parametrize("g3", [-0.05, 0.05, -0.1])
+def test_iip3_of_the_chain(tmp_path, binary, g3):
+    values = dict(VALUES, g3_s_per_v2=g3)
+    port = math.sqrt(4 / 3 * values["gc_s"] / abs(g3))
     expected = model_fit.available_dbm(port / divider(values))
     figures = model_bench.model_figures(tmp_path, binary, parameters(tmp_path, values), -45)
     assert figures["iip3_dbm"] == pytest.approx(expected, abs=0.05)
@@ -183,7 +192,7 @@ def test_iip3_of_the_cascade(tmp_path, binary, g3, r3):
 
 def test_halved_cubic_moves_iip3_by_3_db(tmp_path, binary):
     full = model_bench.model_figures(tmp_path, binary, parameters(tmp_path, VALUES), -45)["iip3_dbm"]
-    half = dict(VALUES, g3_s_per_v2=VALUES["g3_s_per_v2"] / 2, r3_ohm_per_a2=VALUES["r3_ohm_per_a2"] / 2)
+    half = dict(VALUES, g3_s_per_v2=VALUES["g3_s_per_v2"] / 2)
     assert model_bench.model_figures(tmp_path, binary, parameters(tmp_path, half), -45)["iip3_dbm"] - full == \
         pytest.approx(10 * math.log10(2), abs=0.05)
 

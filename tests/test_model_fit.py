@@ -196,7 +196,7 @@ def test_iip3_unresolved_product_fails():
 # -----------------------------------------------------------------------------
 
 VALUES = {"zin_re_ohm": 80.0, "zin_im_ohm": -20.0, "gc_s": 4e-3, "g3_s_per_v2": -0.5,
-          "r1_ohm": 1300.0, "r3_ohm_per_a2": -1e6, "fp_hz": 5e8}
+          "r1_ohm": 1300.0, "fp_hz": 5e8}
 
 
 def test_parameter_file_round_trip(tmp_path):

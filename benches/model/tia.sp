@@ -1,9 +1,9 @@
 * tia.sp                  model bench: transimpedance stage driven at X
 * =============================================================================
-* blovey.model_bench puts the corner's header, the cell netlist,
-* netlist/blovey.spice and the current level (.param itone) in front of this
-* deck. The quad is held as in the ac bench, and two differential current
-* tones flow into the X nodes; the 0 V probes read what each CCII takes.
+* blovey.model_bench puts the corner's header, the cell netlist and
+* netlist/blovey.spice in front of this deck. The quad is held as in the ac
+* bench, and a unit differential ac current flows into the X nodes; the 0 V
+* probes read what each CCII takes. It gives r1 and fp of the model.
 
 xcore rfp rfn vdd 0 qxp cxp cxp qxn cxn cxn ifp ifn cm cm iref pbias vdd 0 blovey_core
 vxp   qxp cxp dc 0
@@ -16,9 +16,8 @@ rsrcp rfp 0 50
 rsrcn rfn 0 50
 cload ifp ifn 0.5p
 
-* two current tones of amplitude itone into qxp and out of qxn; unit ac drive
-i1    qxn qxp dc 0 ac 1 sin(0 {itone} 25meg    0 0 0)
-i2    qxn qxp dc 0 sin(0 {itone} 31.25meg 0 0 0)
+* unit ac current into qxp and out of qxn
+i1    qxn qxp dc 0 ac 1
 
 .save v(ifp) v(ifn) i(vxp) i(vxn)
 
@@ -26,12 +25,6 @@ i2    qxn qxp dc 0 sin(0 {itone} 31.25meg 0 0 0)
 set num_threads=1
 set filetype=binary
 
-* Each quasi-floating gate follows the tones through a 40 ns time constant,
-* so the window opens at 300 ns. Then 160 ns: 4 and 5 periods of the tones.
-* The record holds the 40 ns before it for the coherence check.
-tran 10p 460n 0 50p
-linearize
-write tia.raw v(ifp) v(ifn) i(vxp) i(vxn)
 ac dec 40 1meg 10g
 write tia_ac.raw v(ifp) v(ifn) i(vxp) i(vxn)
 .endc
