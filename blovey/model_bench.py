@@ -158,13 +158,13 @@ def front_phasors(plot):
 def front_figures(phasors):
     """Transistor two-tone figures, Zin, Gc and the chain's cubic.
 
-    The output products of the running mixer stand within a few degrees of
-    its linear path, while those of the X current turn tens of degrees in
-    opposite senses (design notes, 8.6): the front end and the transimpedance
-    stage each have memory that the other cancels. The chain's cubic is
-    therefore taken whole, from the output over the RF-port voltage, and
-    referred to the port through Gc: G3 = Gc c / a. The X current's own cubic
-    is kept as g3_front, the front end's share.
+    The cubic of the X current and the cubic of the whole chain at the output
+    stand at different angles from their linear terms, by an amount that
+    depends on the corner (design notes, 8.6), so a cubic taken at X and one
+    taken from a held transimpedance stage do not add to the chain's. The
+    chain's cubic is therefore taken whole, from the output over the RF-port
+    voltage, and referred to the port through Gc: G3 = Gc c / a. The X
+    current's own cubic is kept as g3_front, the front end's share.
     """
     figures = model_fit.two_tone_figures(phasors["emf"], phasors["port"], phasors["output"],
                                          phasors["products"], SOURCE_OHMS)

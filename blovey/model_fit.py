@@ -51,9 +51,9 @@ def cubic(inputs, outputs, products):
     if min(abs(low), abs(high)) < 1e-8 * max(abs(y1), abs(y2)):
         raise MeasureError("a third-order product is not resolved in the two-tone record")
 
-    # A stage with memory (a bias node whose corner lies near f2 - f1) turns
-    # the two products in opposite senses, so their complex mean would lose
-    # size. c keeps the mean size of both and the sign of their in-phase part.
+    # Where the two products turn from the linear term in opposite senses,
+    # their complex mean would lose size. c keeps the mean size of both and
+    # the sign of their in-phase part.
     each = ((4 / 3) * low / (x1 ** 2 * x2.conjugate()), (4 / 3) * high / (x2 ** 2 * x1.conjugate()))
     c = (each[0] + each[1]) / 2
     a = ((y1 / x1 - c * (0.75 * abs(x1) ** 2 + 1.5 * abs(x2) ** 2))

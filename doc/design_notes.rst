@@ -111,7 +111,9 @@ corner.
    from 435 to 595 ns. The whole-mixer two-tone bench has the same 35 ns
    settling. At tt with -25 dBm tones it read an IIP3 of 3.75 dBm, against
    5.30 dBm from a window at 435 to 595 ns of the same run (the first cut read
-   1.92 and 1.54 dBm). The bench's window now opens at 100 ns (see 4.3).
+   1.92 and 1.54 dBm; all four with the LO 1 ppm fast of 4.5). The window of
+   the whole-mixer two-tone run, now benches/model/front.sp, opens at 100 ns
+   (see 4.3).
 
 1.11 Zx margin for the layout
    After 1.7 the worst Zx was 48.5 ohm (ss_hot_low). Rz was raised to
@@ -288,6 +290,36 @@ corner.
    slowest node on its error stream. With the first-cut CCII the figure rose
    from 104.8 to 303.3 ns at ff_hot, with an end drift of 1.1 mV.
 
+4.5 LO period 1 ppm fast
+   Every bench LO was a PWL repeated every 181.818 ps, typed to six figures,
+   so the LO ran at 5.5000055 GHz and each IF tone sat 5.5 kHz below its
+   nominal frequency. Over a 160 ns window such a tone turns 0.32 degrees
+   and a single-bin DFT at the nominal frequency leaks it into the
+   neighbouring 5 MHz bins at about -60 dBc, where the third-order products
+   fall. That leak, not the mixer, made the product asymmetry, the dip at
+   -25 dBm and the "memory" of the earlier two-tone figures (sections 7 and
+   8 as first written). Every deck now takes its LO from
+   benches/lo_source.inc, whose PWL times are written from one parameter
+   lo_period = 1/5.5 GHz. Every tone read by DFT is read again over the
+   window moved earlier and refused when its phase turns more than
+   0.05 degrees across the window (blovey.measure.tone_phasors); tests hold
+   that a tone 5.5 kHz off is refused, an exact one passes, and a -70 dBc
+   product beside a tone is read within 0.1 dB.
+
+4.6 Start-up run held to 5 ps steps
+   The startup transient held a 5 ps step limit through all 900 ns and
+   took 20 to 28 minutes a corner in the CI run of c1f390a, and it did not
+   finish at five crossings. Most of its steps fall in the 400 ns with the
+   LO running, where the PWL corners of the LO are breakpoints: with a 1 ns
+   limit at reltol 1e-4 the run still wrote 139447 points, about 63 an LO
+   period after the LO starts. The limit is now 1 ns, as the LO-absent
+   span holds nothing faster than the bias loops, and the transient runs at reltol 1e-3
+   (1e-4 in every other bench), which cut the points to 75576. At tt on the
+   extracted core the settling time stayed 124.07 ns in both runs, the gate
+   peak moved from 1.2998 to 1.2988 V and the end drift was 0.00005 mV
+   (plain signoff sim runs of the startup bench, outside CI). The wall time
+   of each corner in CI is given in section 9.
+
 5. Drawn core
 -------------
 
@@ -332,82 +364,106 @@ corner.
 Each block's shortest bench was run once at the crossings of the supply,
 temperature and process ranges by ``make crossings`` (crossings/crossings.toml,
 outside CI), with the extracted quad and CCII and the other leaves as
-schematics. The ac and stability figures come from one run of those two
-benches, and the conversion and startup figures from a second run after the
-LO buffer of 2.7 to 2.12 was merged. The table gives the worst CCII of the
-two and the lower of the two CMFB margins.
+schematics, the 0.3 pF LO coupling of 2.13, the LO at exactly 5.5 GHz (4.5)
+and the startup transient of 4.6. All four benches come from one signoff sim
+run of commit 14f5016 with three jobs. The table gives the worst CCII of the
+two, the lower of the two CMFB margins, the highest quad gate voltage with the
+LO running (conversion) and over the supply ramp, idle state and LO start
+(startup), and the settling time of the locked start-up row with every node
+of its description.
 
-=================  =======  =======  ========  ========  =======  ========  ==========
-crossing           Zx       IF BW    PM ccii   PM cmfb   gain     gate      settle
-                   (ohm)    (MHz)    (deg)     (deg)     (dB)     peak (V)  (ns)
-=================  =======  =======  ========  ========  =======  ========  ==========
-ss_cold_high       26.9     355.5    71.8      73.6      15.60    1.557     133.1
-ss_hot_low         47.4     322.5    72.6      84.9      10.83    1.123     210.3
-ff_hot_low         41.9     386.1    67.9      78.2      12.91    1.178     132.9
-ff_hot_low_wcs     44.3     339.6    71.4      84.2      13.46    1.239     186.4        
-ff_cold_high       24.1     461.1    70.2      63.0      15.30    1.393     not done    
-sf_hot_low         44.8     373.1    68.4      80.6      12.38    1.234     not done    
-fs_hot_low         42.9     380.6    67.5      78.5      12.42    1.157     not done    
-sf_cold_high       26.6     359.4    71.7      73.0      15.66    1.536     not done    
-fs_cold_high       26.1     361.3    71.3      72.9      15.62    1.494     not done    
-=================  =======  =======  ========  ========  =======  ========  ==========
+=================  =======  =======  ========  ========  =======  ========  ========  ========
+crossing           Zx       IF BW    PM ccii   PM cmfb   gain     gate      gate      settle
+                   (ohm)    (MHz)    (deg)     (deg)     (dB)     running   start     (ns)
+                                                                  (V)       (V)
+=================  =======  =======  ========  ========  =======  ========  ========  ========
+ss_cold_high       26.8     356.8    71.5      73.6      15.31    1.481     1.478     133.1
+ss_hot_low         47.3     323.2    72.4      84.8      10.56    1.109     1.106     210.0
+ff_hot_low         41.7     386.2    67.7      78.2      12.49    1.111     1.112     133.1
+ff_hot_low_wcs     44.2     340.2    71.1      84.2      13.10    1.180     1.176     186.5
+ff_cold_high       24.0     462.7    69.9      63.0      14.93    1.298     1.293     128.3
+sf_hot_low         44.6     373.2    68.2      80.6      11.99    1.184     1.184     140.3
+fs_hot_low         42.8     380.6    67.3      78.5      12.06    1.113     1.112     142.1
+sf_cold_high       26.5     360.5    71.4      73.0      15.36    1.453     1.450     138.6
+fs_cold_high       26.0     362.6    70.9      72.9      15.34    1.409     1.405     141.8
+=================  =======  =======  ========  ========  =======  ========  ========  ========
 
 Names give the process, the temperature (cold -40 C, hot 85 C) and the supply
 (low 1.08 V, high 1.32 V). Passives are wcs for the ss, sf-cold and fs-cold
-crossings and bcs for the others, except ff_hot_low_wcs. The gate drift across
-the conversion window stayed at 0.1 mV or less everywhere.
-
-The startup bench did not finish at five crossings. At ff_cold_high it ran
-past signoff's 60-minute limit while it shared the cores with the CI run, and
-the runs at sf_hot_low, fs_hot_low, sf_cold_high and fs_cold_high were stopped
-unfinished for lack of time. Those five cases are listed in signoff/pending.
+crossings and bcs for the others, except ff_hot_low_wcs. Every crossing meets
+every row of the four benches. The gate drift across the conversion window
+stayed at 0.022 mV or less and the end drift of the start-up run at 0.018 mV
+or less. The startup bench took 5 to 6 minutes a crossing on three shared
+cores, against 20 to 28 minutes a locked corner with its earlier 5 ps step
+limit.
 
 Two cases are kept as project rows on the locked corner ss_cold with ``at``:
 
-* The running gate peak misses the 1.5 V lv limit at ss_cold_high (1.557 V)
-  and sf_cold_high (1.536 V). At -40 C the switch replica puts the gate bias
-  near 1.0 V, and the coupling passes 88 % of a 1.32 V swing. A replica at a
-  quarter of its current still gave 1.507 V (LO buffer block runs), and a bias
-  nearer threshold costs gain at every corner (2.11). Row
-  lo_gate_peak_high_supply holds the case. A 0.3 pF output coupling (2.13)
-  brought it to 1.481 V. The crossings were not run again after that change,
-  so the table above and sf_cold_high keep the 0.8 pF figures.
-* ss_hot_low gives the least gain of every run, 10.83 dB, with 0.83 dB of
+* The running gate peak is highest at ss_cold_high, 1.481 V against the
+  1.5 V lv limit, with 1.453 V at sf_cold_high. At -40 C the switch replica
+  puts the gate bias near 1.0 V, and the coupling passes most of a 1.32 V
+  swing. With the earlier 0.8 pF coupling it reached 1.557 V there; a
+  replica at a quarter of its current still gave 1.507 V (LO buffer block
+  runs), and a bias nearer threshold costs gain at every corner (2.11), so
+  the coupling went to 0.3 pF (2.13). Row lo_gate_peak_high_supply holds the
+  case.
+* ss_hot_low gives the least gain of every run, 10.56 dB, with 0.56 dB of
   margin. Row conversion_gain_hot_low holds it.
 
-Zx at sf_hot_low fell from 65.3 ohm (first cut, schematic) to 44.8 ohm with the
-extracted CCII, and at ff_hot_low from 51.7 to 41.9 ohm (see 1.7).
+Zx at sf_hot_low fell from 65.3 ohm (first cut, schematic) to 44.6 ohm with the
+extracted CCII, and at ff_hot_low from 51.7 to 41.7 ohm (see 1.7).
 
 7. Linearity
 ------------
 
-``make twotone-levels`` runs the two-tone bench at -30, -25 and -20 dBm per
-tone at every locked corner (one signoff sim run, extracted quad and CCII).
-The table gives IIP3 from the mean of both fundamentals over the mean of both
-third-order products, and the growth of those products between -30 and
--20 dBm per dB of input. At ff_hot the -30 and -20 dBm runs ran past the
-bench's 30-minute limit while they shared the cores with the CI run, so only
-the -25 dBm figure of that CI run is given.
+``make twotone-levels`` runs the model bench, whose whole-mixer run is the
+transistor two-tone run (benches/model/front.sp), at -35, -30 and -25 dBm
+per tone at every locked corner: plain signoff sim runs of commit 987e2f5,
+the extracted quad and CCII, the LO at exactly 5.5 GHz, 0.3 pF LO coupling,
+a 160 ns window after 100 ns of settling. The first table gives IIP3 on
+transistors from the mean of both fundamentals over the worse of both
+third-order products, and the conversion gain of the -30 dBm run.
 
-==============  =========  =========  =========  ==============  ========
-corner          -30 dBm    -25 dBm    -20 dBm    IM3 growth      gain
-                (dBm)      (dBm)      (dBm)      (dB/dB)         (dB)
-==============  =========  =========  =========  ==============  ========
-tt              +1.98      +5.57      +1.38      3.12            14.29
-ss_cold         +1.40      +3.44      +1.30      3.02            12.56
-ss_cold_lowrc   +1.28      +4.34      +2.39      2.78            12.10
-ff_hot          not done    +5.91      not done                          
-==============  =========  =========  =========  ==============  ========
+==============  =========  =========  =========  ========
+corner          -35 dBm    -30 dBm    -25 dBm    gain
+                (dBm)      (dBm)      (dBm)      (dB)
+==============  =========  =========  =========  ========
+tt              +7.34      +6.75      +5.76      13.95
+ss_cold         +2.23      +2.83      +2.84      12.27
+ss_cold_lowrc   +1.67      +3.07      +3.41      11.74
+ff_hot          +6.14      +7.78      +6.76      13.91
+==============  =========  =========  =========  ========
 
-Between -30 and -20 dBm the products grow close to 3 dB per dB, but at
--25 dBm they fall 4 to 7 dB below that line at the three corners measured, so the -25 dBm
-figure of row iip3_transistors sits in a partial cancellation of third- and
-fifth-order terms. The -30 and -20 dBm runs put the intercept at +1.3 to
-+2.4 dBm, short of the +2 dBm design target at most of those points. The
--20 dBm tones swing each output about 0.45 V, near the headroom at 1.08 V. The
-IIP3 row of the specification is judged on the model (section 8). These runs
-were made with the 0.8 pF gate coupling of the LO buffer, before 2.13.
+The second table gives the growth of the lower (18.75 MHz) and the upper
+(37.5 MHz) product between levels, in dB per dB of tone power, and both
+products at -30 dBm relative to the mean fundamental.
 
+==============  ===============  ===============  ===================
+corner          -35 to -30 dBm   -30 to -25 dBm   IM3 at -30 dBm
+                lower / upper    lower / upper    lower / upper (dBc)
+==============  ===============  ===============  ===================
+tt              3.29 / 3.20      3.40 / 3.30      -73.5 / -73.7
+ss_cold         2.61 / 2.76      3.18 / 3.00      -67.3 / -65.7
+ss_cold_lowrc   2.31 / 2.44      3.05 / 2.87      -68.0 / -66.2
+ff_hot          2.20 / 2.34      3.67 / 3.00      -76.9 / -75.6
+==============  ===============  ===============  ===================
+
+Between -30 and -25 dBm seven of the eight products grow within 0.5 of
+3 dB per dB; the lower product at ff_hot grows 3.67. Between -35 and
+-30 dBm it is 3.2 to 3.3 at tt and 2.6 to 2.8 at ss_cold, but 2.2 to 2.4
+at ss_cold_lowrc and ff_hot, outside the band. PROBE. At tt the intercept falls
+1.6 dB from -35 to -25 dBm as a fifth-order term joins the cubic.
+
+The rows are judged at -30 dBm, the level of the conversion-gain row: the
+least intercept there is +2.83 dBm at ss_cold on the locked corners, and the
+-25 dBm runs give +2.84 dBm there, so the choice between the two upper
+levels moves the least figure by 0.01 dB. The two products now stand within
+0.2 dB of each other at tt and 1.3 to 1.8 dB apart at the other corners,
+against 3.5 to 7 dB in the figures made with the LO 1 ppm fast. The
+asymmetry of finding 12, the dip at -25 dBm and the "memory" of the earlier
+model notes came from the leak of 4.5 and are withdrawn. The least
+intercept of all, at ss, 85 C and 1.08 V, is held by row
+iip3_transistors_hot_low (section 9 gives its figure in the CI run).
 
 8. Model
 --------
@@ -422,55 +478,105 @@ were made with the 0.8 pF gate coupling of the LO buffer, before 2.13.
 
 8.2 The complex mean of the two products lost the transimpedance cubic
    In the held CCII and IF load run the two products turned about 110
-   degrees in opposite senses from the linear term, as a node with memory
-   near f2 - f1 turns them, so their complex mean lost about 8 dB. The
-   model then gave IIP3 of +5.4 to +8.3 dBm, up to 3.7 dB above the
-   transistors (model bench, four corners, 0.8 pF gate coupling). The fit
-   now keeps the mean size of both products with the sign of their in-phase
-   part, and the model gives +4.7 to +6.2 dBm in the CI run of c1f390a.
+   degrees in opposite senses from the linear term, so their complex mean
+   lost about 8 dB, and the model gave IIP3 of +5.4 to +8.3 dBm (model
+   bench, four corners, 0.8 pF gate coupling). The fit then kept the mean
+   size of both products with the sign of their in-phase part. That run was
+   read as a node with memory near f2 - f1; it was made with the LO 1 ppm
+   fast (4.5), and the reading is withdrawn. The held runs were retired by
+   8.4.
 
 8.3 Held drive at the running port voltage
    The held path passes about pi/2 times the running Gc (0.6 to 1.9 dB under
    2/pi over the corners), so at equal port voltage its X nodes carry more
-   current than the running mixer's. The held tones are now set so that the
-   X current per tone equals the running one at -25 dBm, within 0.5 dB, and
-   G3 is referred to the running port voltage by (Gc / g1)^3. The held cubic
-   was the same at both drive levels within 2 %.
+   current than the running mixer's. The held tones were set so that the
+   X current per tone equalled the running one at -25 dBm, within 0.5 dB, and
+   G3 was referred to the running port voltage by (Gc / g1)^3. The held
+   front end was retired by 8.4.
 
-8.4 Model against the transistor two-tone bench
-   The table gives IIP3 from two -25 dBm tones, from the model bench and the
-   twotone bench of the CI run of commit c1f390a, and the -30 and -20 dBm
-   transistor figures of section 7 (made with the 0.8 pF gate coupling).
+8.4 Model IIP3 optimistic at the slow corners (three attempts)
+   With G3 from the held front end (gates at vdd), the model of the CI run of
+   commit c1f390a gave +5.43, +4.71, +6.22 and +5.65 dBm at tt, ss_cold,
+   ss_cold_lowrc and ff_hot. With the LO exact the transistors gave about
+   +5.3, +2.3, +3.4 and +5.7 dBm (worse product, -32 dBm tones, design
+   review finding 19), so the model was 2.4 to 2.8 dB high at the slow
+   corners, where held gates understate the Ron modulation of the running
+   switches. Row model_iip3_fidelity holds the model within 1 dB of the
+   transistors, both on the worse product of the same -30 dBm run.
 
-   ==============  ========  ===========  ==========  ===========  ===========
-   corner          model     transistors  difference  transistors  transistors
-                   (dBm)     -25 dBm      (dB)        -30 dBm      -20 dBm
-   ==============  ========  ===========  ==========  ===========  ===========
-   tt              +5.43     +5.77        -0.34       +1.98        +1.38
-   ss_cold         +4.71     +3.17        +1.54       +1.40        +1.30
-   ss_cold_lowrc   +6.22     +3.83        +2.39       +1.28        +2.39
-   ff_hot          +5.65     +6.12        -0.47       not done     not done
-   ==============  ========  ===========  ==========  ===========  ===========
+   Attempt 1, the held front end as landed: 2.39 dB high at ss_cold_lowrc
+   in the CI run of c1f390a, against a transistor bench that still read the
+   leak of 4.5.
 
-   At ss_cold_lowrc the model is 2.39 dB above the transistors, beyond 2 dB,
-   and the case is listed in signoff/pending as model_iip3_fidelity. It is
-   not mended. The transistors' upper product is 3.5 to 7 dB above the lower
-   one at every corner, so a second-order product reaches the output through
-   a node with memory, most likely the quasi-floating gate whose corner lies
-   near f2 - f1. A memoryless cubic gives two equal products and cannot
-   follow it. Against the -30 and -20 dBm transistor runs the model is 3 to
-   5 dB high, because the transistors' -25 dBm products sit in a partial
-   cancellation.
+   Attempt 2 (commit 4ffa6ec): the model bench's whole-mixer run became a
+   two-tone run with the X currents probed, G3 the cubic of the X current
+   over the RF-port voltage, and r3 still from the held transimpedance run.
+   The model was 6.57 dB high at tt and 1.24 dB low at tt, 85 C (plain
+   runs of the model bench). The X current's products turn tens of degrees
+   from its linear term in opposite senses (8.6), and the held
+   transimpedance cubic did not cancel that turn as the running one does.
 
-8.5 A load fault that the model catches
+   Attempt 3 (commit 987e2f5): the cubic of the whole running chain, taken
+   from the IF output over the RF-port voltage (a and c of v = a v_port +
+   c v_port^3) and referred to the X current through Gc, G3 = Gc c / a;
+   the transimpedance stage keeps only r1 and its pole. The table gives the
+   -30 dBm runs of section 7 (plain signoff sim runs of 987e2f5), the error
+   being model less transistors, both on the worse product.
+
+   ==============  ========  ===========  ==========  ===========  ==========
+   corner          model     transistors  error       G3           G3 turn
+                   (dBm)     (dBm)        (dB)        (A/V^3)      (deg)
+   ==============  ========  ===========  ==========  ===========  ==========
+   tt              +6.79     +6.75        +0.04       -9.16e-4     5
+   ss_cold         +3.20     +2.83        +0.37       -1.54e-3     27
+   ss_cold_lowrc   +3.50     +3.07        +0.42       -1.56e-3     30
+   ff_hot          +8.08     +7.78        +0.30       -7.17e-4     11
+   ==============  ========  ===========  ==========  ===========  ==========
+
+   The model's two products are equal, so it sits between the transistors'
+   lower and upper products, and its error is about half their difference.
+   At -35 and -25 dBm the error stayed between +0.06 and +0.47 dB at every
+   corner, each level fitted at its own level. A model fitted at -30 dBm
+   keeps its intercept at every level, while the transistors' moves 0.6 to
+   1.7 dB over -35 to -25 dBm (section 7). Row model_iip3_fidelity holds
+   the error within 1 dB at every corner and at ss, 85 C, 1.08 V; the
+   figures of the CI run are in section 9.
+
+8.5 A load fault that the model no longer catches at the locked corners
    The IF load resistors at twice their length raise the transimpedance by
-   about half, and the output cubic with it. In the CI run of commit c1f390a
-   the model's IIP3 fell to -0.28 dBm at tt and at most +1.33 dBm over the
-   corners, so row iip3 catches it at tt alone. Duplicating the 24 Z-copy
-   fingers that drain on z in the extracted CCII raised the transimpedance by
-   2.5 dB and lowered the model's IIP3 at tt by 3.3 dB (held runs with the
-   tt front end kept), but a real copy-ratio slip needs the drawn CCII
-   redrawn, so the load slip was chosen. An R1 of the quasi-floating gate at a tenth of its length
-   raised the model's IIP3 at tt to +25 dBm (held runs with the tt front end
-   kept), because the transimpedance cubic changed sign and cancelled the
-   front end's, so it was not used.
+   about half (3.5 dB of gain at tt), and the output cubic with it. In the
+   CI run of commit c1f390a the held-front-end model fell to -0.28 dBm at
+   tt, and row iip3 caught the fault. With the chain's cubic of 8.4 the
+   model follows the transistors with the fault too: on a planted copy the
+   model gave +0.22 dBm at ss_cold and +0.83 dBm at ss_cold_lowrc, the
+   transistors +0.11 and +0.63 dBm, and at ss, 85 C, 1.08 V the transistors
+   -0.22 dBm and the model -0.17 dBm (signoff sim of the model bench,
+   commit 64989e1 with tests/faults/if_load_double_length.patch applied,
+   -30 dBm tones). An earlier run of attempt 2 on the same copy gave
+   +1.43 dBm on transistors at tt. The slip lowers the model's IIP3 by about
+   5 dB, but row iip3 (0 dBm at the locked corners) no longer refuses it.
+   The fault stays in signoff/blovey.toml as it was and is listed in
+   signoff/pending as a miss. The same patch is planted a second time
+   against row iip3_transistors_hot_low (fault
+   if_load_double_length_hot_low), which it makes fail at the crossing where
+   the intercept is least. The design is not changed to catch it.
+
+   Two other slips were tried when the fault was first chosen. Duplicating
+   the 24 Z-copy fingers that drain on z in the extracted CCII raised the
+   transimpedance by 2.5 dB and lowered the model's IIP3 at tt by 3.3 dB
+   (held runs with the tt front end kept), but a real copy-ratio slip needs
+   the drawn CCII redrawn. An R1 of the quasi-floating gate at a tenth of
+   its length raised the model's IIP3 at tt to +25 dBm (held runs), because
+   the transimpedance cubic changed sign and cancelled the front end's.
+
+8.6 The X current's cubic and the chain's turn differently
+   In the -30 dBm runs of section 7 the cubic of the X current over the
+   RF-port voltage stands 22, 21, 15 and 5 degrees off its linear term at
+   tt, ss_cold, ss_cold_lowrc and ff_hot, and the cubic of the whole chain
+   at the output 5, 27, 30 and 11 degrees. The two differ at every corner,
+   by an amount that depends on the corner, so the transimpedance stage
+   turns the products by its own amount, and a cubic taken at X added to
+   one from a held stage does not give the chain's (attempt 2 of 8.4 was
+   6.57 dB off at tt). The model therefore takes the chain's cubic whole.
+   The X current's cubic is still printed by the model bench on its error
+   stream as the front end's share.

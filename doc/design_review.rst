@@ -86,7 +86,8 @@ severity, the fix, and the bench or row that covers it in this project.
      - Model cubic from a DC sweep that clips
      - serious
      - Cubic terms from two-tone transients at 25 and 30 MHz
-     - model bench (benches/model/held.sp and tia.sp), row iip3
+     - model bench, row iip3. The cubic now comes from the running mixer's
+       two-tone run (benches/model/front.sp, finding 19)
    * - 12
      - Noise estimate saw Crf as kilohms at 25 MHz
      - minor
@@ -124,8 +125,9 @@ a bench feature where its part exists.
        25 MHz, so the switch distortion vanishes from the model's IIP3
      - The G3 run must use the scaled Crf and match the linear port-to-X
        current of the 5.525 GHz path
-     - model bench: held.sp with crf_scale=221, X current matched to the
-       running one within 0.5 dB, or the bench fails
+     - Superseded by finding 19: held.sp and its scaled Crf are retired, and
+       G3 comes from the running mixer's two-tone run (benches/model/front.sp),
+       so no held path stands in for the 5.525 GHz one
    * - 2
      - An LO start from an idle state with one final inverter low drives one
        gate pair towards 1.8 V
@@ -178,8 +180,11 @@ the row, bench or run that now covers it.
        narrowed (finding 14). The bench window opens once the quasi-floating
        gates have settled. A series resistance of 102 ohm gained only
        0.5 dB of IIP3 for 1.2 dB of gain, so Rs stays at 75 ohm
-     - twotone bench, project row iip3_transistors at every corner, and
-       make twotone-levels (three tone levels, every locked corner)
+     - the model bench's whole-mixer two-tone run (benches/model/front.sp),
+       project rows iip3_transistors at every corner and
+       iip3_transistors_hot_low, and make twotone-levels (three tone levels,
+       every locked corner). The asymmetry was the leak of finding 18 and
+       is withdrawn; 0.2 to 1.8 dB remain between the products at -30 dBm
    * - 13
      - The start-up row watched only the nodes that loops hold, while each
        quasi-floating gate needed 1.4 us at ff_hot
@@ -261,10 +266,12 @@ extracted conversion deck with other sources. No limit was eased.
        corner
    * - 20
      - Start-up was not shown at five crossings and CI ran 52 minutes, with
-       a 5 ps step limit held through the 400 ns with the LO absent
+       a 5 ps step limit held through all 900 ns of the startup run
      - serious
      - The startup transient drops the step limit, so the LO's own
-       breakpoints pace the steps once it runs
+       breakpoints pace the steps once it runs, and runs at reltol 1e-3,
+       which halves the steps of the 400 ns with the LO running (design
+       notes, 4.6)
      - row startup at every corner, make crossings with startup at every
        crossing, the CI time in the README
    * - 21

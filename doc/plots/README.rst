@@ -31,17 +31,22 @@ Each plot was made from the run given in the table below.
      - ``signoff sim signoff/blovey.toml ac --corner
        tt,ss_cold,ss_cold_lowrc,ff_hot --out build/signoff/plots_ac``
    * - twotone_spectrum.png
-     - Differential output spectrum of the whole mixer with two -25 dBm tones
-       at tt, over the 160 ns window that opens at 100 ns
-     - ``make twotone-levels``, run folder ``tt_rf_dbm_-25.0``
+     - Differential output spectrum of the whole mixer with two -30 dBm tones
+       at tt, over the 160 ns window that opens at 100 ns, LO at exactly
+       5.5 GHz
+     - ``make twotone-levels`` on commit 987e2f5, run folder
+       ``tt_rf_dbm_-30.0`` (the model bench's whole-mixer run, front.raw)
    * - layout_switch_quad.png, layout_ccii.png
      - The drawn cells
      - ``make layout``
 
-The two-tone run was made before the LO buffer's gate coupling was lowered
-from 0.8 pF to 0.3 pF. The ac bench holds the quad and leaves the LO buffer
-out, so that change does not reach it. These four files were drawn by
-``make plots PLOTS="if_response twotone_spectrum layout"``.
+The ac run was made before the LO buffer's gate coupling was lowered from
+0.8 pF to 0.3 pF; the ac bench holds the quad and leaves the LO buffer out,
+so that change does not reach it. The layout pictures and if_response.png
+were drawn by ``make plots PLOTS="if_response twotone_spectrum layout"``,
+layout_ccii.png again after the CCII's PMOS array was reordered, and
+twotone_spectrum.png again by ``make plots PLOTS=twotone_spectrum`` from the
+run above.
 
 2. Conversion gain
 ------------------
