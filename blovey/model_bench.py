@@ -38,8 +38,11 @@ SOURCE_OHMS = 100.0
 TWO_TONE_DBM = -30.0
 
 # windows and the leads of their coherence checks: the whole mixer after
-# 100 ns of settling, 880 LO periods; the model after its pole has settled
-FRONT_WINDOW = (100e-9, 260e-9)
+# 240 ns of settling, 880 LO periods; the model after its pole has settled.
+# A single -35 dBm tone at ss_cold_lowrc left -79 dBc in the 18.75 MHz bin
+# of a window opened at 100 ns and -98 dBc in one opened at 260 ns (design
+# notes, 4.7), and a product counts only 20 dB above that leak.
+FRONT_WINDOW = (240e-9, 400e-9)
 FRONT_LEAD = 40e-9
 MODEL_WINDOW = (40e-9, 200e-9)
 MODEL_LEAD = 20e-9

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from blovey import plots
+from blovey import model_bench, plots
 from blovey.measure import MeasureError
 from blovey.plots import PlotError
 
@@ -104,27 +104,31 @@ def test_spectrum_reads_tone_amplitudes():
     assert amplitude[0] == pytest.approx(0.05, rel=1e-6)
 
 
+WINDOW = model_bench.FRONT_WINDOW
+LEAD = model_bench.FRONT_LEAD
+
+
 def twotone_output(start, offset=0.0):
-    time = start + np.arange(0, round((260e-9 - start) / 10e-12) + 1) * 10e-12
+    time = start + np.arange(0, round((WINDOW[1] - start) / 10e-12) + 1) * 10e-12
     values = 0.2 * np.cos(2 * math.pi * (25e6 + offset) * time) + 0.2 * np.cos(2 * math.pi * 31.25e6 * time) \
         + 1e-4 * np.cos(2 * math.pi * 18.75e6 * time) + 2e-4 * np.cos(2 * math.pi * 37.5e6 * time)
     return time, values
 
 
 def test_twotone_spectrum_of_a_record_with_its_lead():
-    frequency, amplitude = plots.twotone_spectrum(*twotone_output(60e-9))
+    frequency, amplitude = plots.twotone_spectrum(*twotone_output(WINDOW[0] - LEAD))
     for tone, size in ((25e6, 0.2), (31.25e6, 0.2), (18.75e6, 1e-4), (37.5e6, 2e-4)):
-        assert amplitude[plots.on_bin(tone, 100e-9, 260e-9)] == pytest.approx(size, rel=1e-6)
+        assert amplitude[plots.on_bin(tone, *WINDOW)] == pytest.approx(size, rel=1e-6)
 
 
 def test_twotone_spectrum_refuses_a_record_without_its_lead():
     with pytest.raises(MeasureError):
-        plots.twotone_spectrum(*twotone_output(100e-9))
+        plots.twotone_spectrum(*twotone_output(WINDOW[0]))
 
 
 def test_twotone_spectrum_refuses_a_tone_off_its_frequency():
     with pytest.raises(MeasureError):
-        plots.twotone_spectrum(*twotone_output(60e-9, offset=5.5e3))
+        plots.twotone_spectrum(*twotone_output(WINDOW[0] - LEAD, offset=5.5e3))
 
 
 def test_tone_off_the_bins_raises():

@@ -50,10 +50,12 @@ xlosrc lop lon lo_source
 set num_threads=1
 set filetype=binary
 
-* 100 ns settling, then 160 ns: 880 LO periods, 4 and 5 IF periods. The
+* 240 ns settling, then 160 ns: 880 LO periods, 4 and 5 IF periods. The
 * record starts 40 ns earlier, where the tones are read again for their
-* coherence check.
-tran 1p 260n 60n 5p
+* coherence check. At the slow corners a single tone's envelope still moves
+* after 100 ns: a window opened there leaked it into the product bins at
+* -79 dBc at ss_cold_lowrc (blovey/model_bench.py, FRONT_WINDOW).
+tran 1p 400n 200n 5p
 linearize
 write front.raw v(rfsp) v(rfsn) v(rfp) v(rfn) v(ifp) v(ifn) i(vxp) i(vxn)
 .endc
