@@ -320,6 +320,19 @@ corner.
    (plain signoff sim runs of the startup bench, outside CI). The wall time
    of each corner in CI is given in section 9.
 
+4.7 Two-tone window opened while a single tone still settled
+   With the LO exact, the products at -35 dBm grew only 2.2 to 2.8 dB per dB
+   to -30 dBm at ss_cold, ss_cold_lowrc and ff_hot, with their angle 44 to
+   47 degrees off the linear term. A plain ngspice run of the model bench's
+   whole-mixer deck at ss_cold_lowrc with one -35 dBm tone (25 MHz IF, the
+   second tone off) read the 18.75 MHz bin at -79.2 dBc in the bench's
+   window from 100 to 260 ns, and at -89.3, -93.7 and -98.2 dBc in windows
+   opened at 160, 200 and 260 ns: the tone's envelope was still settling,
+   and that leak sat only 11 dB under the -30 dBm products there. A product
+   counts only where the single-tone leak stands at least 20 dB lower. The
+   window now opens at 240 ns (the run goes to 400 ns); section 7 gives the
+   levels rerun with it.
+
 5. Drawn core
 -------------
 
@@ -418,52 +431,73 @@ extracted CCII, and at ff_hot_low from 51.7 to 41.7 ohm (see 1.7).
 
 ``make twotone-levels`` runs the model bench, whose whole-mixer run is the
 transistor two-tone run (benches/model/front.sp), at -35, -30 and -25 dBm
-per tone at every locked corner: plain signoff sim runs of commit 987e2f5,
-the extracted quad and CCII, the LO at exactly 5.5 GHz, 0.3 pF LO coupling,
-a 160 ns window after 100 ns of settling. The first table gives IIP3 on
-transistors from the mean of both fundamentals over the worse of both
-third-order products, and the conversion gain of the -30 dBm run.
+per tone at every locked corner, and at 85 C at tt, ss_cold and
+ss_cold_lowrc (the ``at`` of the project's rows): one signoff sim run of
+commit d9411a4 with six jobs, the extracted quad and CCII, the LO at exactly
+5.5 GHz, 0.3 pF LO coupling, a 160 ns window that opens at 240 ns (4.7).
+The first table gives IIP3 on transistors from the mean of both
+fundamentals over the worse of both third-order products, and the
+conversion gain of the -30 dBm run.
 
-==============  =========  =========  =========  ========
-corner          -35 dBm    -30 dBm    -25 dBm    gain
-                (dBm)      (dBm)      (dBm)      (dB)
-==============  =========  =========  =========  ========
-tt              +7.34      +6.75      +5.76      13.95
-ss_cold         +2.23      +2.83      +2.84      12.27
-ss_cold_lowrc   +1.67      +3.07      +3.41      11.74
-ff_hot          +6.14      +7.78      +6.76      13.91
-==============  =========  =========  =========  ========
+======================  =========  =========  =========  ========
+corner                  -35 dBm    -30 dBm    -25 dBm    gain
+                        (dBm)      (dBm)      (dBm)      (dB)
+======================  =========  =========  =========  ========
+tt                      +6.48      +6.33      +5.61      13.95
+ss_cold                 +2.71      +3.12      +2.93      12.27
+ss_cold_lowrc           +2.95      +3.66      +3.59      11.74
+ff_hot                  +6.32      +6.36      +6.04      13.91
+tt, 85 C                +6.07      +5.90      +5.15      13.38
+ss_cold, 85 C           +1.78      +1.99      +1.87      10.50
+ss_cold_lowrc, 85 C     +2.30      +2.52      +2.45      10.14
+======================  =========  =========  =========  ========
 
 The second table gives the growth of the lower (18.75 MHz) and the upper
 (37.5 MHz) product between levels, in dB per dB of tone power, and both
 products at -30 dBm relative to the mean fundamental.
 
-==============  ===============  ===============  ===================
-corner          -35 to -30 dBm   -30 to -25 dBm   IM3 at -30 dBm
-                lower / upper    lower / upper    lower / upper (dBc)
-==============  ===============  ===============  ===================
-tt              3.29 / 3.20      3.40 / 3.30      -73.5 / -73.7
-ss_cold         2.61 / 2.76      3.18 / 3.00      -67.3 / -65.7
-ss_cold_lowrc   2.31 / 2.44      3.05 / 2.87      -68.0 / -66.2
-ff_hot          2.20 / 2.34      3.67 / 3.00      -76.9 / -75.6
-==============  ===============  ===============  ===================
+======================  ===============  ===============  ===================
+corner                  -35 to -30 dBm   -30 to -25 dBm   IM3 at -30 dBm
+                        lower / upper    lower / upper    lower / upper (dBc)
+======================  ===============  ===============  ===================
+tt                      3.06 / 3.00      3.29 / 3.21      -72.7 / -73.2
+ss_cold                 2.81 / 2.98      3.08 / 3.08      -66.4 / -66.3
+ss_cold_lowrc           2.70 / 2.81      3.02 / 3.03      -67.4 / -67.4
+ff_hot                  2.98 / 3.23      3.13 / 3.31      -72.7 / -77.5
+tt, 85 C                3.07 / 3.05      3.30 / 3.30      -71.8 / -73.0
+ss_cold, 85 C           2.92 / 3.01      3.05 / 3.06      -64.0 / -64.4
+ss_cold_lowrc, 85 C     2.91 / 3.00      3.03 / 3.04      -65.1 / -65.5
+======================  ===============  ===============  ===================
 
-Between -30 and -25 dBm seven of the eight products grow within 0.5 of
-3 dB per dB; the lower product at ff_hot grows 3.67. Between -35 and
--30 dBm it is 3.2 to 3.3 at tt and 2.6 to 2.8 at ss_cold, but 2.2 to 2.4
-at ss_cold_lowrc and ff_hot, outside the band. PROBE. At tt the intercept falls
-1.6 dB from -35 to -25 dBm as a fifth-order term joins the cubic.
+Every product grows within 0.5 of 3 dB per dB between each pair of levels,
+so all three levels lie in the cubic region; the growth above 3 between
+-30 and -25 dBm at tt and ff_hot, and the fall of the intercept there, are
+a fifth-order term joining the cubic. The rows are judged at -30 dBm, the
+level of the conversion-gain row. The least intercept on the locked corners
+is +3.12 dBm at ss_cold, and the least of all +1.99 dBm at ss, 85 C,
+1.08 V (row iip3_transistors_hot_low), with 1.8 to 2.0 dB of margin at the
+three levels.
 
-The rows are judged at -30 dBm, the level of the conversion-gain row: the
-least intercept there is +2.83 dBm at ss_cold on the locked corners, and the
--25 dBm runs give +2.84 dBm there, so the choice between the two upper
-levels moves the least figure by 0.01 dB. The two products now stand within
-0.2 dB of each other at tt and 1.3 to 1.8 dB apart at the other corners,
-against 3.5 to 7 dB in the figures made with the LO 1 ppm fast. The
-asymmetry of finding 12, the dip at -25 dBm and the "memory" of the earlier
-model notes came from the leak of 4.5 and are withdrawn. The least
-intercept of all, at ss, 85 C and 1.08 V, is held by row
-iip3_transistors_hot_low (section 9 gives its figure in the CI run).
+The two products stand within 0.6 dB of each other at tt, ss_cold and
+ss_cold_lowrc, and 1.2 dB apart at tt, 85 C, against 3.5 to 7 dB in the
+figures made with the LO 1 ppm fast: that asymmetry of finding 12 and the dip
+at -25 dBm came from the leak of 4.5 and are withdrawn. At ff_hot the lower
+product stands 4.7 dB above the upper one at -30 dBm (5.9 and 3.8 dB at -35
+and -25 dBm), with both growing close to 3 dB per dB. A single -35 dBm tone
+left -100.0 and -105.7 dBc in those bins at ff_hot (plain ngspice run of the
+same deck, window at 240 ns), 27 and 28 dB under the -30 dBm products, so
+that asymmetry is the mixer's, most likely a second-order product at
+f2 - f1 meeting the tones in a stage whose response differs at 18.75 and
+37.5 MHz. It was not traced to a node. With the window at 100 ns the single tone left -83.3 dBc there and
+the lower product read 4 dB lower, which hid it.
+
+The model bench's run at ss_cold_lowrc and 85 C (ss, 85 C, 1.08 V with bcs
+passives) gave 10.14 dB of transistor gain at -30 dBm, the least of any run
+and 0.14 dB over the conversion-gain limit. That point is not among the
+crossings of section 6, whose ss_hot_low has wcs passives. The conversion
+bench there gave 10.19 dB (signoff sim of the conversion bench at
+ss_cold_lowrc with temp=85, commit d9411a4), and row conversion_gain_hot_low
+now holds that point as well as ss_cold at 85 C.
 
 8. Model
 --------
@@ -519,46 +553,53 @@ iip3_transistors_hot_low (section 9 gives its figure in the CI run).
    Attempt 3 (commit 987e2f5): the cubic of the whole running chain, taken
    from the IF output over the RF-port voltage (a and c of v = a v_port +
    c v_port^3) and referred to the X current through Gc, G3 = Gc c / a;
-   the transimpedance stage keeps only r1 and its pole. The table gives the
-   -30 dBm runs of section 7 (plain signoff sim runs of 987e2f5), the error
-   being model less transistors, both on the worse product.
+   the transimpedance stage keeps only r1 and its pole. With the window at
+   100 ns the error was +0.04 to +0.42 dB over the four corners. With the
+   window at 240 ns (4.7) it is given below for the -30 dBm runs of
+   section 7 (make twotone-levels on commit d9411a4), the error being model
+   less transistors, both on the worse product.
 
-   ==============  ========  ===========  ==========  ===========  ==========
-   corner          model     transistors  error       G3           G3 turn
-                   (dBm)     (dBm)        (dB)        (A/V^3)      (deg)
-   ==============  ========  ===========  ==========  ===========  ==========
-   tt              +6.79     +6.75        +0.04       -9.16e-4     5
-   ss_cold         +3.20     +2.83        +0.37       -1.54e-3     27
-   ss_cold_lowrc   +3.50     +3.07        +0.42       -1.56e-3     30
-   ff_hot          +8.08     +7.78        +0.30       -7.17e-4     11
-   ==============  ========  ===========  ==========  ===========  ==========
+   ======================  ========  ===========  ==========  ===========  ==========
+   corner                  model     transistors  error       G3           G3 turn
+                           (dBm)     (dBm)        (dB)        (A/V^3)      (deg)
+   ======================  ========  ===========  ==========  ===========  ==========
+   tt                      +6.45     +6.33        +0.11       -9.92e-4     2
+   ss_cold                 +3.14     +3.12        +0.03       -1.56e-3     17
+   ss_cold_lowrc           +3.67     +3.66        +0.01       -1.50e-3     16
+   ff_hot                  +7.38     +6.36        +1.01       -8.44e-4     24
+   ss_cold, 85 C           +2.08     +1.99        +0.10       -1.45e-3     9
+   ======================  ========  ===========  ==========  ===========  ==========
 
-   The model's two products are equal, so it sits between the transistors'
-   lower and upper products, and its error is about half their difference.
-   At -35 and -25 dBm the error stayed between +0.06 and +0.47 dB at every
-   corner, each level fitted at its own level. A model fitted at -30 dBm
-   keeps its intercept at every level, while the transistors' moves 0.6 to
-   1.7 dB over -35 to -25 dBm (section 7). Row model_iip3_fidelity holds
-   the error within 1 dB at every corner and at ss, 85 C, 1.08 V; the
-   figures of the CI run are in section 9.
+   The model's two products are equal, at the mean size of the transistors'
+   two, so its error is about half the gap between the transistors'
+   products in dB. At ff_hot that gap is 4.7 dB (section 7) and the model
+   stands 1.01 dB above the worse product, past the row's 1 dB; at -35 and
+   -25 dBm it stands 1.23 and 0.84 dB above. Everywhere else the error is
+   +0.01 to +0.27 dB at all three levels. After three attempts the row
+   stays in signoff/pending with its figure at ff_hot. The next step would
+   take the model's cubic from the worse product rather than the mean, as
+   the plan's rule for the model's cubic terms reads; it was not taken
+   here. A model fitted at -30 dBm keeps its intercept at every level,
+   while the transistors' moves 0.2 to 0.9 dB over -35 to -25 dBm
+   (section 7).
 
 8.5 A load fault that the model no longer catches at the locked corners
    The IF load resistors at twice their length raise the transimpedance by
    about half (3.5 dB of gain at tt), and the output cubic with it. In the
    CI run of commit c1f390a the held-front-end model fell to -0.28 dBm at
    tt, and row iip3 caught the fault. With the chain's cubic of 8.4 the
-   model follows the transistors with the fault too: on a planted copy the
-   model gave +0.22 dBm at ss_cold and +0.83 dBm at ss_cold_lowrc, the
-   transistors +0.11 and +0.63 dBm, and at ss, 85 C, 1.08 V the transistors
-   -0.22 dBm and the model -0.17 dBm (signoff sim of the model bench,
-   commit 64989e1 with tests/faults/if_load_double_length.patch applied,
-   -30 dBm tones). An earlier run of attempt 2 on the same copy gave
-   +1.43 dBm on transistors at tt. The slip lowers the model's IIP3 by about
-   5 dB, but row iip3 (0 dBm at the locked corners) no longer refuses it.
-   The fault stays in signoff/blovey.toml as it was and is listed in
+   model follows the transistors with the fault too. On a planted copy of
+   commit 64989e1 (window at 100 ns) the model gave +0.22 dBm at ss_cold and
+   +0.83 dBm at ss_cold_lowrc, the transistors +0.11 and +0.63 dBm; on a
+   planted copy of d9411a4 (window at 240 ns) the transistors gave -0.24 dBm
+   and the model -0.11 dBm at ss, 85 C, 1.08 V (signoff sim of the model
+   bench, -30 dBm tones). An earlier run of attempt 2 on the planted copy
+   gave +1.43 dBm on transistors at tt. The slip lowers the model's IIP3 by
+   about 5 dB, but row iip3 (0 dBm at the locked corners) no longer refuses
+   it. The fault stays in signoff/blovey.toml as it was and is listed in
    signoff/pending as a miss. The same patch is planted a second time
    against row iip3_transistors_hot_low (fault
-   if_load_double_length_hot_low), which it makes fail at the crossing where
+   if_load_double_length_hot_low), which it makes fail at the point where
    the intercept is least. The design is not changed to catch it.
 
    Two other slips were tried when the fault was first chosen. Duplicating
@@ -571,9 +612,9 @@ iip3_transistors_hot_low (section 9 gives its figure in the CI run).
 
 8.6 The X current's cubic and the chain's turn differently
    In the -30 dBm runs of section 7 the cubic of the X current over the
-   RF-port voltage stands 22, 21, 15 and 5 degrees off its linear term at
+   RF-port voltage stands 21, 24, 19 and 2 degrees off its linear term at
    tt, ss_cold, ss_cold_lowrc and ff_hot, and the cubic of the whole chain
-   at the output 5, 27, 30 and 11 degrees. The two differ at every corner,
+   at the output 2, 17, 16 and 24 degrees. The two differ at every corner,
    by an amount that depends on the corner, so the transimpedance stage
    turns the products by its own amount, and a cubic taken at X added to
    one from a held stage does not give the chain's (attempt 2 of 8.4 was

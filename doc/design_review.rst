@@ -260,10 +260,16 @@ extracted conversion deck with other sources. No limit was eased.
      - serious
      - The model bench's whole-mixer run is a two-tone run with the X
        currents probed, which gives Gc, G3, the transistor gain and the
-       transistor IIP3 together. The separate two-tone bench is retired
+       transistor IIP3 together, with G3 the whole chain's cubic from the
+       output. The separate two-tone bench is retired, and the window opens
+       at 240 ns, after a single tone has settled (design notes, 4.7)
      - rows iip3, iip3_transistors, iip3_transistors_hot_low and
        model_iip3_fidelity (model less transistors within 1 dB) at every
-       corner
+       corner; the last is met at three corners and pending at ff_hot
+       (1.01 dB, design notes, 8.4). With the model this faithful, the planted IF-load fault no
+       longer fails row iip3 at the locked corners; it is listed in
+       signoff/pending and planted again against row
+       iip3_transistors_hot_low (design notes, 8.5)
    * - 20
      - Start-up was not shown at five crossings and CI ran 52 minutes, with
        a 5 ps step limit held through all 900 ns of the startup run

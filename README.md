@@ -58,14 +58,14 @@ Still listed in `signoff/pending`: the model's IIP3 at ss_cold_lowrc, 2.39 dB ab
 
 ## Set-up and use
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice, Magic, Icarus Verilog (for the model), Python 3, and `signoff`, the sign-off command installed on this machine. `make check` installs the Python packages that the project imports (NumPy, pytest and klayout) with pip before its tests. signoff judges every row of the specification over the corners and mismatch, and runs DRC, LVS and extraction on the drawn cells. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice, Magic, Icarus Verilog (for the model), Python 3, and `signoff`, the sign-off command installed on this machine. `make sim` and `make check` each install the Python packages that the project imports (NumPy, pytest and klayout) with pip, into whichever `python3` comes first on PATH, before the layout step that imports klayout. signoff judges every row of the specification over the corners and mismatch, and runs DRC, LVS and extraction on the drawn cells. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 ```
 make sim      # main job: the whole mixer converting at the typical corner
 make check    # set-up, netlists, layouts, tests, kit rules, then signoff run on every configuration in signoff/
 ```
 
-`make test` runs the Python tests alone, `make layout` writes the drawn cells' GDS into build/layout, and `make bench BENCH=ac CORNER=ss_cold` runs one bench at one corner while designing. Two recorded sweeps stay outside CI: `make crossings` runs the shortest benches at the crossings of the supply, temperature and process ranges (crossings/crossings.toml), and `make twotone-levels` runs the two-tone bench at three tone levels at every locked corner. Their results are in doc/design_notes.rst. `make model-compare` runs the model bench beside the two-tone bench at every locked corner; it has not been run as such, and the comparison in doc/design_notes.rst (section 8.4) comes from the CI run. `make plots` draws the datasheet plots into doc/plots from sign-off runs and the drawn cells (doc/plots/README.rst).
+`make test` runs the Python tests alone, `make layout` writes the drawn cells' GDS into build/layout, and `make bench BENCH=ac CORNER=ss_cold` runs one bench at one corner while designing. Two recorded sweeps stay outside CI: `make crossings` runs the shortest benches at the crossings of the supply, temperature and process ranges (crossings/crossings.toml), and `make twotone-levels` runs the model bench, whose whole-mixer run is the transistor two-tone run, at -35, -30 and -25 dBm per tone at every locked corner. Their results are in doc/design_notes.rst (sections 6 and 7). `make plots` draws the datasheet plots into doc/plots from sign-off runs and the drawn cells (doc/plots/README.rst).
 
 ## Contents
 
@@ -76,7 +76,7 @@ The table below lists where each part lives.
 | `xschem/` | leaf schematics and symbols, the sources of every leaf cell |
 | `netlist/blovey.spice` | top level, hand-written: RF coupling, the leaves, the loop joins and estimated wire loads on the top-level nets |
 | `layout/` | Magic Tcl scripts that draw switch_quad and ccii from the kit's device generators |
-| `benches/` | ngspice decks: conversion, twotone, ac, stability, offset, noise, startup, the block benches quad_ron and ccii_zx, and in benches/model the three block runs of the model bench |
+| `benches/` | ngspice decks: conversion, ac, stability, offset, noise, startup, the block benches quad_ron and ccii_zx, the LO source that every deck includes (lo_source.inc, exactly 5.5 GHz), and in benches/model the two runs of the model bench (the whole mixer with two tones and the X currents probed, and the transimpedance ac sweep) |
 | `model/` | the real-number SystemVerilog model and its two-tone testbench, run in Icarus |
 | `blovey/` | Python: raw-file reader, DFT tone amplitude, two-tone intercept, power, bandwidth, impedance, loop gain and phase margin, settling, noise figure, resistor marks for the GDS, the kit-rule measurement, the model bench and its parameter fit, and the datasheet plots |
 | `tests/` | pytest tests on records and layouts with known answers, and the planted faults in tests/faults |
