@@ -92,7 +92,7 @@ condition               value
 supply                  1.2 V, 1.08 to 1.32 V
 temperature             -40 to 85 C
 RF                      5.525 GHz, -30 dBm available from 100 ohm
-                        differential (two -25 dBm tones for IIP3)
+                        differential (two -30 dBm tones for IIP3)
 LO                      5.5 GHz, 0 dBm available from 100 ohm differential,
                         trapezoid with 25 ps edges and 50 % duty
 IF load                 0.5 pF differential
@@ -115,36 +115,38 @@ ff_hot         ff       1.32 V  85 C     bcs
 ----------
 
 Every figure in this section comes from one run of ``bash .ci/run`` on a
-clean clone of commit c1f390a, that is ``signoff run signoff/blovey.toml``
+clean clone of commit 2f85a06, that is ``signoff run signoff/blovey.toml``
 with the switching quad and both CCIIs simulated from their extracted
 layouts (capacitance only) and the LO buffer, IF load and bias from their
-schematics with estimated wire loads. IIP3 and the model's gain error come
-from the real-number model with parameters extracted in the same run. The
-specification's rows are given below.
+schematics with estimated wire loads. Every bench LO runs at exactly
+5.5 GHz. IIP3 and the model's gain error come from the real-number model
+with parameters extracted in the same run. The specification's rows are
+given below.
 
 =======================================  ===========  =========  =========  =============  =========  ==============
 row                                      limit        tt         ss_cold    ss_cold_lowrc  ff_hot     source
 =======================================  ===========  =========  =========  =============  =========  ==============
-conversion gain, -30 dBm, 25 MHz         >= 10 dB     14.00      12.30      11.77          13.96      extracted core
-IF -3 dB bandwidth, quad held (MHz)      >= 150 MHz   390.2      335.2      424.8          400.4      extracted core
-X-node impedance at 25 MHz (ohm)         <= 60 ohm    34.4       30.1       28.4           38.5       extracted core
-phase margin, each CCII loop (deg)       >= 55 deg    70.7       75.0       71.3           69.0       extracted core
+conversion gain, -30 dBm, 25 MHz         >= 10 dB     14.01      12.31      11.78          13.97      extracted core
+IF -3 dB bandwidth, quad held (MHz)      >= 150 MHz   391.1      336.4      426.1          400.7      extracted core
+X-node impedance at 25 MHz (ohm)         <= 60 ohm    34.3       30.0       28.3           38.4       extracted core
+phase margin, each CCII loop (deg)       >= 55 deg    70.5       74.6       70.9           68.8       extracted core
 phase margin, CMFB loop (deg)            >= 55 deg    76.8       79.4       71.1           73.2       extracted core
-start-up settling (ns)                   <= 300 ns    124.0      232.4      195.9          156.2      extracted core
-output offset, mean +/- 3 sigma (mV)     +/- 100 mV   -44.0                                           extracted core,
-                                                      to 38.3                                         30 samples
+start-up settling (ns)                   <= 300 ns    124.1      232.4      195.8          156.3      extracted core
+output offset, mean +/- 3 sigma (mV)     +/- 100 mV   -51.8                                           extracted core,
+                                                      to 51.4                                         30 samples
 supply power, LO buffer included (mW)    <= 7.5 mW    6.98                                            extracted core
-IIP3 (dBm)                               >= 0 dBm     +5.43      +4.71      +6.22          +5.65      model
-model gain minus transistor gain (dB)    +/- 1 dB     +0.017     -0.025     -0.021         +0.001     model
+IIP3, two -30 dBm tones (dBm)            >= 0 dBm     +6.45      +3.14      +3.67          +7.38      model
+model gain minus transistor gain (dB)    +/- 1 dB     +0.002     -0.043     -0.033         -0.013     model
 DSB NF, estimate, stretch (dB)           <= 25 dB     16.7       17.3       16.9           16.7       extracted core,
                                                                                                       estimate
-LO component at the IF output (stretch)  <= 2 mV      0.00004                                         extracted core
+LO component at the IF output (stretch)  <= 2 mV      0.000007                                        extracted core
 =======================================  ===========  =========  =========  =============  =========  ==============
 
 The CMFB margin is the lower of two loads, 0.5 pF across the outputs and
-1 pF from each output to ground. Every row is met. The gain spreads 2.2 dB
-over the corners, and the lowest gain of every run is
-10.55 dB at ss, 85 C and 1.08 V (row conversion_gain_hot_low).
+1 pF from each output to ground. Every row of the specification is met.
+The gain spreads 2.2 dB over the locked corners, and the lowest gain of
+every run is 10.19 dB at ss, 85 C and 1.08 V with bcs passives (row
+conversion_gain_hot_low).
 
 .. image:: plots/conversion_gain.png
 
@@ -153,18 +155,22 @@ The project's own rows in the same run are given below.
 =========================================  ==========  =========  =========  =============  =========
 row                                        limit       tt         ss_cold    ss_cold_lowrc  ff_hot
 =========================================  ==========  =========  =========  =============  =========
-IIP3 on transistors, two -25 dBm tones     >= 0 dBm    +5.77      +3.17      +3.83          +6.12
-quad gate peak, supply ramp and LO start   <= 1.5 V    1.299      1.181      1.136          1.213
-quad gate peak, LO running                 <= 1.5 V    1.299      1.176      1.123          1.213
+IIP3 on transistors, -30 dBm, worse        >= 0 dBm    +6.33      +3.12      +3.66          +6.36
+product (dBm)
+the same at 85 C (ss_cold only)            >= 0 dBm               +1.99
+model IIP3 less transistor IIP3 (dB)       +/- 1 dB    +0.11      +0.03      +0.01          +1.01
+quad gate peak, supply ramp and LO start   <= 1.5 V    1.299      1.174      1.147          1.206
+quad gate peak, LO running                 <= 1.5 V    1.299      1.177      1.124          1.212
 the same at 1.32 V (ss_cold only)          <= 1.5 V               1.481
-conversion gain at 85 C (ss_cold only)     >= 10 dB               10.55
-end drift of the start-up run (mV)         <= 0.5 mV   0.0001     0.017      0.002          0.002
-gate average move, conversion (mV)         <= 10 mV    0.013      0.031      0.031          0.017
+conversion gain at 85 C (dB)               >= 10 dB               10.56      10.19
+end drift of the start-up run (mV)         <= 0.5 mV   0.00005    0.017      0.001          0.002
+gate average move, conversion (mV)         <= 10 mV    0.013      0.031      0.033          0.017
+gate average move, offset, 30 samples      <= 10 mV    0.064
+(mV)
 =========================================  ==========  =========  =========  =============  =========
 
-The move of each gate's average across the offset window was 0.06 mV in
-that run, which signoff refused as lacking its unit's prefix. The offset
-bench now lists it as printed as is (commit 1f58db8).
+The model's IIP3 stands 1.01 dB above the transistors' at ff_hot, past the
+row's 1 dB, and the row is listed in signoff/pending (section 8.2).
 
 Further figures of the same run at the four corners are given below.
 
@@ -172,8 +178,8 @@ Further figures of the same run at the four corners are given below.
 figure                                         tt         ss_cold    ss_cold_lowrc  ff_hot
 =============================================  =========  =========  =============  =========
 X-to-output transimpedance at 25 MHz (kohm)    2.94       3.04       2.69           2.84
-CCII loop unity-gain frequency (MHz)           258.5      306.8      294.7          224.6
-CMFB loop unity-gain frequency (MHz)           8.5        9.1        11.5           8.6
+CCII loop unity-gain frequency (MHz)           259.1      307.5      295.2          225.2
+CMFB loop unity-gain frequency (MHz)           8.5        9.0        11.5           8.6
 IF output common mode (V)                      0.599      0.539      0.538          0.658
 supply current, LO absent (mA)                 3.76       2.74       2.89           5.54
 =============================================  =========  =========  =============  =========
@@ -244,9 +250,12 @@ supply current with the LO absent is 3.76 mA at tt and 5.54 mA at ff_hot
 The startup bench ramps the supply and the reference over 100 ns with the
 LO absent, starts the LO at 500 ns and ends at 900 ns. It judges settling
 within 10 mV on the IF common mode, both X nodes, both quasi-floating gates,
-the Y node, both bias lines and the gate bias. The slowest corner is
-ss_cold at 232.4 ns, against 300 ns. The gate peak over the ramp, the idle
-state and the LO start is 1.299 V at most.
+the Y node, both bias lines and the gate bias. The slowest locked corner is
+ss_cold at 232.4 ns, against 300 ns, and the slowest crossing of the
+supply, temperature and process ranges ss at 85 C and 1.08 V at 210.0 ns
+(``make crossings``, design notes section 6). The gate peak over the ramp,
+the idle state and the LO start is 1.299 V at most on the locked corners
+and 1.478 V at ss, -40 C, 1.32 V.
 
 7. Mismatch and offset
 ----------------------
@@ -255,97 +264,105 @@ The output offset is taken with the LO running and no RF tone, over 30
 fixed-seed mismatch samples at tt on the extracted core. The two CCII
 offsets are commutated into the RF path, so their difference drives a DC
 current that the Z copies multiply into the output. The mean and 3 sigma
-span -44.0 to +38.3 mV against the 100 mV limit, and the quad gate averages
-move by at most 0.06 mV across the offset window in any sample.
+span -51.8 to +51.4 mV against the 100 mV limit (mean -0.2 mV, sigma
+17.2 mV), and the quad gate averages move by at most 0.064 mV across the
+offset window in any sample. The CI run of commit c1f390a gave -44.0 to
++38.3 mV; the drawn CCII's PMOS array was reordered between the two runs,
+and the change was not traced further.
 
 8. Linearity
 ------------
 
 8.1 Transistor two-tone
-   The twotone bench drives the whole mixer with two -25 dBm tones at 5.525
-   and 5.53125 GHz and reads the 25 and 31.25 MHz tones and the 18.75 and
-   37.5 MHz products over a 160 ns coherent window after 100 ns of settling.
+   The model bench's whole-mixer run (benches/model/front.sp) drives the
+   mixer with two -30 dBm tones at 5.525 and 5.53125 GHz and reads the 25
+   and 31.25 MHz tones and the 18.75 and 37.5 MHz products over a 160 ns
+   window that opens at 240 ns, once a single tone no longer leaks into the
+   product bins. Every tone is read again over the window moved 40 ns
+   earlier, and a tone whose phase turns more than 0.05 degrees is refused.
    IIP3 is the available tone power plus half the ratio of the mean
-   fundamental to the mean product, in dB.
+   fundamental to a product, in dB, and the rows take the worse product.
 
-   ==============  ========  ===========  ===========  ========
-   corner          IIP3      from 18.75   from 37.5    IM3
-                   (dBm)     MHz (dBm)    MHz (dBm)    (dBc)
-   ==============  ========  ===========  ===========  ========
-   tt              +5.77     +10.75       +3.51        -61.6
-   ss_cold         +3.17     +5.81        +1.54        -56.4
-   ss_cold_lowrc   +3.83     +7.13        +1.98        -57.7
-   ff_hot          +6.12     +8.19        +4.72        -62.3
-   ==============  ========  ===========  ===========  ========
+   ======================  ========  ===========  ===========  ===============
+   corner                  IIP3      from 18.75   from 37.5    IM3, lower /
+                           (dBm)     MHz (dBm)    MHz (dBm)    upper (dBc)
+   ======================  ========  ===========  ===========  ===============
+   tt                      +6.33     +6.33        +6.59        -72.7 / -73.2
+   ss_cold                 +3.12     +3.20        +3.12        -66.4 / -66.3
+   ss_cold_lowrc           +3.66     +3.69        +3.66        -67.4 / -67.3
+   ff_hot                  +6.36     +6.36        +8.73        -72.7 / -77.5
+   ss, 85 C, 1.08 V (wcs)  +1.99     +1.99        +2.20        -64.0 / -64.4
+   ======================  ========  ===========  ===========  ===============
 
-   The upper product exceeds the lower one by 3.5 to 7 dB, so a
-   second-order product also reaches the output through a node with
-   memory. Runs at -30 and -20 dBm (``make twotone-levels``, made with the
-   earlier 0.8 pF gate coupling) put the intercept at +1.3 to +2.4 dBm,
-   because the -25 dBm products sit 4 to 7 dB under the 3 dB/dB line there
-   (doc/design_notes.rst, section 7).
+   The least intercept is +1.99 dBm at ss, 85 C and 1.08 V (row
+   iip3_transistors_hot_low). Runs at -35, -30 and -25 dBm
+   (``make twotone-levels``) grow every product within 0.5 of 3 dB per dB
+   at every locked corner, and the intercept moves 0.2 to 0.9 dB over that
+   range (design notes, section 7). The products stand within 0.6 dB of
+   each other except at ff_hot, where the lower one is 4.7 dB above the
+   upper one.
 
    .. image:: plots/twotone_spectrum.png
 
-   The spectrum was drawn from the -25 dBm run of ``make twotone-levels`` at
-   tt, made with the 0.8 pF gate coupling.
+   The spectrum was drawn from the -30 dBm run of ``make twotone-levels`` at
+   tt on commit d9411a4, over the same 240 ns window.
 
 8.2 Model
    The real-number model (model/blovey.sv, run in Icarus) is the chain of
    equations below, carried at IF. Its parameters are extracted at each
-   corner by the model bench (blovey/model_bench.py) from block simulations
+   corner by the model bench (blovey/model_bench.py) from two simulations
    at the same corner with the drawn cells extracted.
 
    ================  =====================================  ===============================
    stage             equation                               extracted from
    ================  =====================================  ===============================
-   source and port   v_port = v_emf abs(Zin / (Zin + 100))  whole mixer at the real LO
-   front end         i = Gc v_port + G3 v_port^3            Gc from the same run, G3 from
-                                                            the held front end
-   transimpedance    v = r1 i + r3 i^3, pole at fp          held CCIIs and IF load driven
+   source and port   v_port = v_emf abs(Zin / (Zin + 100))  whole mixer at the real LO with
+                                                            two tones
+   front end and     i = Gc v_port + G3 v_port^3            Gc from the X current of the
+   the chain's                                              same run; G3 = Gc c / a from
+   cubic                                                    the IF output, v = a v_port +
+                                                            c v_port^3
+   transimpedance    v = r1 i, pole at fp                   held CCIIs and IF load driven
                                                             by currents at X, ac sweep
    ================  =====================================  ===============================
 
-   The held front-end run widens Crf by 5.525 GHz / 25 MHz so that the IF
-   tones see the series impedance of the running path. Its tones are set so
-   that the X current per tone equals the running one at -25 dBm, and G3 is
-   taken only when the two agree within 0.5 dB. Each cubic keeps the mean
-   size of its two products and the sign of their in-phase part. The
-   model's conversion gain is compared with the conversion gain of the same
-   whole-mixer run on transistors.
+   G3 is the cubic of the whole running chain referred to the X current, so
+   the transimpedance stage carries no cubic of its own (design notes,
+   8.4 and 8.6). The cubic keeps the mean size of its two products and the
+   sign of their in-phase part. The model's conversion gain and IIP3 are
+   compared with the same whole-mixer run on transistors.
 
-   The parameters extracted in the CI run of commit c1f390a are given below.
+   The parameters extracted in the CI run of commit 2f85a06 are given
+   below.
 
    ================  ==========  ==========  =============  ==========
    parameter         tt          ss_cold     ss_cold_lowrc  ff_hot
    ================  ==========  ==========  =============  ==========
-   Zin (ohm)         365-j139    435-j185    409-j179       343-j131
-   Gc (mS)           1.715       1.359       1.442          1.765
-   G3 (A/V^3)        -4.05e-4    -5.07e-4    -4.07e-4       -4.92e-4
-   r1 (ohm)          2936        3037        2691           2834
-   r3 (V/A^3)        -5.01e8     -7.16e8     -3.87e8        -4.00e8
-   fp (MHz)          317         281         355            371
+   Zin (ohm)         368-j137    438-j183    412-j177       346-j129
+   Gc (mS)           1.707       1.354       1.438          1.753
+   G3 (A/V^3)        -9.92e-4    -1.56e-3    -1.50e-3       -8.44e-4
+   r1 (ohm)          2935        3036        2690           2833
+   fp (MHz)          319         282         358            375
    ================  ==========  ==========  =============  ==========
 
-   The model's IIP3 from two -25 dBm tones is compared below with the
-   transistor two-tone bench of the same run.
+   The model's IIP3 from two -30 dBm tones is compared below with the
+   transistors' in the same run, both on the worse product.
 
-   ==============  ========  ===========  ==========
-   corner          model     transistors  difference
-                   (dBm)     (dBm)        (dB)
-   ==============  ========  ===========  ==========
-   tt              +5.43     +5.77        -0.34
-   ss_cold         +4.71     +3.17        +1.54
-   ss_cold_lowrc   +6.22     +3.83        +2.39
-   ff_hot          +5.65     +6.12        -0.47
-   ==============  ========  ===========  ==========
+   ======================  ========  ===========  ==========
+   corner                  model     transistors  difference
+                           (dBm)     (dBm)        (dB)
+   ======================  ========  ===========  ==========
+   tt                      +6.45     +6.33        +0.11
+   ss_cold                 +3.14     +3.12        +0.03
+   ss_cold_lowrc           +3.67     +3.66        +0.01
+   ff_hot                  +7.38     +6.36        +1.01
+   ss, 85 C, 1.08 V (wcs)  +2.08     +1.99        +0.10
+   ======================  ========  ===========  ==========
 
-   At ss_cold_lowrc the model is 2.39 dB above the transistors, beyond the
-   2 dB that the model is held to, and it stays listed in signoff/pending.
-   The model is a memoryless cubic with equal products, while the
-   transistors' upper product stands 5 dB over the lower one there. Against
-   the -30 and -20 dBm transistor runs the model is 3 to 5 dB high at every
-   corner measured.
+   At ff_hot the model is 1.01 dB above the transistors, past the 1 dB
+   that row model_iip3_fidelity allows, and the row stays listed in
+   signoff/pending. The transistors' products stand 4.7 dB apart there,
+   and a memoryless cubic gives two equal products at their mean size.
 
 9. Noise
 --------
@@ -404,26 +421,30 @@ deck checks that spacing with a shielded test that lets two wide lines
 signoff/ccii.toml. The planted faults below are applied to a copy of the
 project by signoff and must be caught.
 
-=========================  ================================================  ===================
-fault                      slip                                              caught by
-=========================  ================================================  ===================
-quad_missing_via           Via2 missing on the quad's lo_n gate bridge       LVS of switch_quad
-ccii_miller_on_x           Miller capacitor returned to x in schematic and   phase_margin_ccii
-                           layout                                            
-if_load_double_length      IF load resistors R1 and R2 at twice their        iip3 (model)
-                           length                                            
-=========================  ================================================  ===================
+=============================  ============================================  ===========================
+fault                          slip                                          caught by
+=============================  ============================================  ===========================
+quad_missing_via               Via2 missing on the quad's lo_n gate bridge   LVS of switch_quad
+ccii_miller_on_x               Miller capacitor returned to x in schematic   phase_margin_ccii
+                               and layout
+if_load_double_length          IF load resistors R1 and R2 at twice their    iip3 (model): not caught,
+                               length                                        listed in signoff/pending
+if_load_double_length_hot_low  the same slip                                 iip3_transistors_hot_low
+=============================  ============================================  ===========================
 
-In the CI run of commit c1f390a all three were caught. The Miller fault
-took the CCII margin to 41.5 degrees at tt, and the load fault took the
-model's IIP3 to -0.28 dBm at tt (+1.33 dBm at best over the corners). The
-load fault reruns the model bench at every corner, about 24 CPU-minutes.
-The model bench itself costs 5 to 7 CPU-minutes a corner, most of it in the
-whole-mixer run (226 to 357 s), and the whole CI run took 44 minutes on 8
-cores, over the 30-minute aim. The Python tests cover the tone and phasor
-DFT, the cubic and pole fits (known values, a swapped sign, a factor of two,
-both orders of the tones, missing and garbled records) and the model
-against its own equations in Icarus.
+In the CI run of commit 2f85a06 three of the four were caught. The Miller
+fault took the CCII margin to 41.4 degrees at tt, and the load slip took
+the transistors' IIP3 to -0.24 dBm at ss, 85 C and 1.08 V. The same slip
+left the model's IIP3 at +0.15 dBm at ss_cold and +1.52 dBm at tt, above
+row iip3's 0 dBm, because the model now follows the transistors
+(design notes, 8.5). The whole CI run took 53.2 minutes on 8 cores, over
+the 20 minutes aimed at: the model bench's whole-mixer run took 9 to 15.5
+minutes a corner on shared cores, and the faults ran it again at five
+points (design notes, 9). The Python tests cover the tone and phasor DFT
+with its coherence check (a tone 5.5 kHz off is refused), the cubic and
+pole fits (known values, a swapped sign, a factor of two, both orders of
+the tones, missing and garbled records) and the model against its own
+equations in Icarus.
 
 12. Not done
 ------------
@@ -431,12 +452,11 @@ against its own equations in Icarus.
 The items below were not done, or not met, and are listed in
 signoff/pending where they gate a row.
 
-* The model's IIP3 is 2.39 dB above the transistors at ss_cold_lowrc
-  (section 8.2), beyond the 2 dB it is held to.
-* The startup bench did not finish at five crossings of the ranges
-  (ff_cold_high, sf_hot_low, fs_hot_low, sf_cold_high, fs_cold_high), so the
-  start-up there is not shown. The crossings were run with the 0.8 pF gate
-  coupling and not again after the change to 0.3 pF.
+* The model's IIP3 is 1.01 dB above the transistors at ff_hot
+  (section 8.2), past the 1 dB it is held to, after three attempts.
+* Row iip3 on the model no longer refuses the planted IF-load slip at the
+  locked corners; row iip3_transistors_hot_low does.
+* The CI run takes 53.2 minutes on 8 cores against an aim of 20.
 * The kit deck's wide-line spacing check is shielded, and ``make kit-rules``
   stands in for it.
 * The LO buffer, IF load and bias are not drawn, so they are simulated from
@@ -447,4 +467,5 @@ signoff/pending where they gate a row.
 * Mismatch is simulated only for the offset, at tt.
 * The IF response plot predates the 0.3 pF gate coupling; the held-quad ac
   bench does not contain the LO buffer.
-
+* The 4.7 dB gap between the two third-order products at ff_hot was not
+  traced to a node.

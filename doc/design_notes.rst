@@ -295,10 +295,10 @@ corner.
    so the LO ran at 5.5000055 GHz and each IF tone sat 5.5 kHz below its
    nominal frequency. Over a 160 ns window such a tone turns 0.32 degrees
    and a single-bin DFT at the nominal frequency leaks it into the
-   neighbouring 5 MHz bins at about -60 dBc, where the third-order products
-   fall. That leak, not the mixer, made the product asymmetry, the dip at
-   -25 dBm and the "memory" of the earlier two-tone figures (sections 7 and
-   8 as first written). Every deck now takes its LO from
+   neighbouring bins at about -60 dBc, where the third-order products
+   fall. That leak, not the mixer, made the product asymmetry at tt and the
+   slow corners, the dip at -25 dBm and the "memory" of the earlier
+   two-tone figures (sections 7 and 8 as first written). Every deck now takes its LO from
    benches/lo_source.inc, whose PWL times are written from one parameter
    lo_period = 1/5.5 GHz. Every tone read by DFT is read again over the
    window moved earlier and refused when its phase turns more than
@@ -318,7 +318,7 @@ corner.
    extracted core the settling time stayed 124.07 ns in both runs, the gate
    peak moved from 1.2998 to 1.2988 V and the end drift was 0.00005 mV
    (plain signoff sim runs of the startup bench, outside CI). The wall time
-   of each corner in CI is given in section 9.
+   of each corner in CI is given in section 9: 5 to 8 minutes.
 
 4.7 Two-tone window opened while a single tone still settled
    With the LO exact, the products at -35 dBm grew only 2.2 to 2.8 dB per dB
@@ -593,8 +593,9 @@ now holds that point as well as ss_cold at 85 C.
    +0.83 dBm at ss_cold_lowrc, the transistors +0.11 and +0.63 dBm; on a
    planted copy of d9411a4 (window at 240 ns) the transistors gave -0.24 dBm
    and the model -0.11 dBm at ss, 85 C, 1.08 V (signoff sim of the model
-   bench, -30 dBm tones). An earlier run of attempt 2 on the planted copy
-   gave +1.43 dBm on transistors at tt. The slip lowers the model's IIP3 by
+   bench, -30 dBm tones). In the CI run of commit 2f85a06 the planted copy
+   gave the model +0.15 dBm at ss_cold and +1.52 dBm at tt, and the
+   transistors -0.24 dBm at ss, 85 C, 1.08 V. The slip lowers the model's IIP3 by
    about 5 dB, but row iip3 (0 dBm at the locked corners) no longer refuses
    it. The fault stays in signoff/blovey.toml as it was and is listed in
    signoff/pending as a miss. The same patch is planted a second time
@@ -621,3 +622,42 @@ now holds that point as well as ss_cold at 85 C.
    6.57 dB off at tt). The model therefore takes the chain's cubic whole.
    The X current's cubic is still printed by the model bench on its error
    stream as the front end's share.
+
+9. CI time
+----------
+
+One ``bash .ci/run`` on a clean clone of commit 2f85a06 with an empty HOME,
+on 8 cores, took 53.2 minutes (3193 s) and passed: SIGNOFF OPEN on blovey
+with every open item in signoff/pending, SIGNOFF PASS on ccii and
+switch_quad. The set-up, netlists, layouts, tests and kit rules took 37 s,
+blovey's spec check 1560 s, its faults 1582 s, and ccii and switch_quad 7 s
+each. The aim is 20 minutes, and the time is listed in signoff/pending.
+
+The table gives the wall time of each run of blovey's spec check, in
+seconds, read from the run folders. All runs shared the 8 cores.
+
+==========================  ======  =========  =============  ======  ====================
+bench                       tt      ss_cold    ss_cold_lowrc  ff_hot  other
+==========================  ======  =========  =============  ======  ====================
+ac                          2       1          2              2
+stability                   3       2          5              4
+noise                       2       3          3              3
+conversion                  254     209        211            363     255 (ss_cold, 1.32 V),
+                                                                      201 and 208 (85 C)
+startup                     382     311        309            471
+offset, 30 samples at tt    77 to 92 each, from 209 to 658 s
+model                       691     568        583            932     539 (ss_cold, 85 C)
+==========================  ======  =========  =============  ======  ====================
+
+The startup bench took 5 to 8 minutes a corner, against 20 to 28 minutes
+with its 5 ps step limit (4.6), and no longer sets the pace. The model
+bench now does: its whole-mixer run covers 400 ns with the LO running and
+a 5 ps step limit, after the 240 ns settling of 4.7, and signoff starts it only
+after the 30 offset samples, in the order of the locked rows, so the spec
+check ended with the model at ff_hot at 1560 s. The faults then ran the
+model bench again, at four corners for the IF-load fault and at ss, 85 C
+for its second planting, while the CCII fault's stability runs took
+seconds; that phase took 1582 s. Cutting the time needs a shorter
+whole-mixer run (a start nearer the running state, or a coarser tolerance
+for the settling span alone, each to be shown to leave the products
+unmoved); neither was tried.

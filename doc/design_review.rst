@@ -279,7 +279,10 @@ extracted conversion deck with other sources. No limit was eased.
        which halves the steps of the 400 ns with the LO running (design
        notes, 4.6)
      - row startup at every corner, make crossings with startup at every
-       crossing, the CI time in the README
+       crossing (all nine met, design notes section 6), the CI time in the
+       README. The startup bench now takes 5 to 8 minutes a corner, but the
+       whole CI run took 53.2 minutes, set by the model bench; the time is
+       listed in signoff/pending
    * - 21
      - Gain of 10.55 dB at ss, 85 C, 1.08 V and a running gate peak of
        1.481 V at ss, -40 C, 1.32 V
@@ -291,7 +294,9 @@ extracted conversion deck with other sources. No limit was eased.
      - serious
      - make setup installs NumPy, pytest and klayout when they do not
        import, and the layout, sim and bench targets depend on it
-     - make sim run in an empty Python environment
+     - make sim run in an empty Python environment: a fresh clone of commit
+       c9ea131 with an empty venv first on PATH and an empty HOME installed
+       the packages and converted at tt (14.008 dB)
    * - 23
      - The PMOS X and Z array of the drawn CCII was not common-centroid
        (X stripes at 8.2 against 8.6 for Z)

@@ -32,9 +32,9 @@ Each plot was made from the run given in the table below.
        tt,ss_cold,ss_cold_lowrc,ff_hot --out build/signoff/plots_ac``
    * - twotone_spectrum.png
      - Differential output spectrum of the whole mixer with two -30 dBm tones
-       at tt, over the 160 ns window that opens at 100 ns, LO at exactly
+       at tt, over the 160 ns window that opens at 240 ns, LO at exactly
        5.5 GHz
-     - ``make twotone-levels`` on commit 987e2f5, run folder
+     - ``make twotone-levels`` on commit d9411a4, run folder
        ``tt_rf_dbm_-30.0`` (the model bench's whole-mixer run, front.raw)
    * - layout_switch_quad.png, layout_ccii.png
      - The drawn cells
@@ -56,4 +56,4 @@ corners against the 10 dB limit, together with the real-number model's gain
 (transistor gain plus model_agreement). It was drawn by
 ``python3 -m blovey.plots conversion_gain --values VALUES --out doc/plots``
 from the values.csv of ``signoff run signoff/blovey.toml`` in the CI run of
-commit c1f390a, with the switching quad and both CCIIs extracted.
+commit 2f85a06, with the switching quad and both CCIIs extracted.
