@@ -657,7 +657,23 @@ after the 30 offset samples, in the order of the locked rows, so the spec
 check ended with the model at ff_hot at 1560 s. The faults then ran the
 model bench again, at four corners for the IF-load fault and at ss, 85 C
 for its second planting, while the CCII fault's stability runs took
-seconds; that phase took 1582 s. Cutting the time needs a shorter
-whole-mixer run (a start nearer the running state, or a coarser tolerance
-for the settling span alone, each to be shown to leave the products
-unmoved); neither was tried.
+seconds; that phase took 1582 s.
+
+Three attempts at the time are recorded. The first is the startup bench of
+4.6, which took it off the critical path but left the total at 53.2
+minutes. The second and third were plain ngspice runs of the model bench's
+whole-mixer deck at ff_hot, -30 dBm, on three otherwise idle cores, against
+the same deck unchanged (843 s):
+
+* reltol 1e-3 for the whole run took 389 s, but moved the two products by
+  0.22 and 0.25 dB and the tones by 0.01 dB against the reltol 1e-4 run of
+  ``make twotone-levels``, so it was not taken: the figures it makes are
+  the ones this work set out to make true.
+* reltol 1e-3 up to 200 ns, then a stop, reltol 1e-4 and a resume of the
+  same transient, did not converge after the resume ("Too many iterations
+  without convergence") and wrote no usable record.
+
+Even the second would halve only the model bench's share, to about 33
+minutes in all, because signoff starts the model bench after the 30 offset
+samples and the faults run it again. The aim of 20 minutes stays listed in
+signoff/pending with the figure of 53.2 minutes.
