@@ -245,7 +245,7 @@ so both drive nodes rest high and the quad gates sit at the replica bias.
 An LO start can then only pull the gates down, and the RF nodes stay at V_Y.
 The first inverter of each chain still idles near its trip point, so the
 supply current with the LO absent is 3.76 mA at tt and 5.54 mA at ff_hot
-(startup bench).
+(startup bench, CI run of commit 2f85a06).
 
 The startup bench ramps the supply and the reference over 100 ns with the
 LO absent, starts the LO at 500 ns and ends at 900 ns. It judges settling
@@ -371,8 +371,9 @@ The noise figure is an estimate, because ngspice has no periodic noise
 analysis. The noise bench runs .noise at 25 MHz with the quad held and Crf
 widened by 5.525 GHz / 25 MHz, weights the output-side sources (Z copies,
 IF load and common-mode feedback) by (pi/2)^2 for the conversion loss, and
-divides the total by the source's own noise. The estimate is 16.7 dB at tt
-and 17.3 dB at worst (ss_cold), against the 25 dB stretch limit.
+divides the total by the source's own noise. In the CI run of commit
+2f85a06 the estimate is 16.7 dB at tt and 17.3 dB at worst (ss_cold),
+against the 25 dB stretch limit.
 
 10. Drawn core
 --------------
@@ -406,7 +407,8 @@ the centre gate.
 .. image:: plots/layout_ccii.png
 
 Two rules of the kit that the DRC deck does not check as written are
-measured by ``make kit-rules`` on both cells in the same CI run. The
+measured by ``make kit-rules`` on both cells in the CI run of commit
+2f85a06. The
 latch-up tie distance (LU.b) is 1.44 um in switch_quad and 3.44 um in ccii,
 against 20 um. The spacing beside a wide line (Mn.e) is 0.400 um in
 switch_quad and 0.245 um in ccii, both on Metal3, against 0.24 um. The kit's
