@@ -87,7 +87,7 @@ check: netlists layout test kit-rules
 # -----------------------------------------------------------------------------
 
 # each block's shortest bench at the crossings of the specification's ranges
-CROSSINGS := ss_cold_high,ss_hot_low,ff_hot_low,ff_hot_low_wcs,ff_cold_high,sf_hot_low,fs_hot_low,sf_cold_high,fs_cold_high
+CROSSINGS := ss_cold_high,ff_hot_low,ff_hot_low_wcs,ff_cold_high,sf_hot_low,fs_hot_low,sf_cold_high,fs_cold_high
 JOBS      ?= 4
 crossings: netlists layout
 	@mkdir -p build
@@ -99,7 +99,7 @@ crossings: netlists layout
 # three tone levels and every locked corner
 twotone-levels: netlists layout
 	@mkdir -p build
-	signoff sim $(MAINCONFIG) model --corner tt,ss_cold,ss_cold_lowrc,ff_hot --at rf_dbm=-35,-30,-25 \
+	signoff sim $(MAINCONFIG) model --corner tt,ss_cold,ss_cold_lowrc,ss_hot,ff_hot --at rf_dbm=-35,-30,-25 \
 	    -j $(JOBS) --out build/signoff/twotone_levels 2>&1 | tee build/twotone_levels.log; \
 	exit $${PIPESTATUS[0]}
 

@@ -38,8 +38,9 @@ def cubic(inputs, outputs, products):
     cosine of its phasor), y holds (3/4) c X1^2 conj(X2) at 2 f1 - f2 and
     a X1 + c (3/4 |X1|^2 + 3/2 |X2|^2) X1 at f1. x may be read at RF and y
     at IF, because the LO phase that conversion adds turns a and c alike.
-    Returns (a, c, quadrature_deg): a positive, c signed, and how far c's
-    phase stands from a's (0 or 180 for a memoryless stage).
+    Returns (a, c, quadrature_deg): a positive, c signed and sized by the
+    worse product, and how far c's phase stands from a's (0 or 180 for a
+    memoryless stage).
     """
     x1, x2 = (complex(value) for value in inputs)
     y1, y2 = (complex(value) for value in outputs)
@@ -51,9 +52,11 @@ def cubic(inputs, outputs, products):
     if min(abs(low), abs(high)) < 1e-8 * max(abs(y1), abs(y2)):
         raise MeasureError("a third-order product is not resolved in the two-tone record")
 
-    # Where the two products turn from the linear term in opposite senses,
-    # their complex mean would lose size. c keeps the mean size of both and
-    # the sign of their in-phase part.
+    # A memoryless cubic gives two equal products, while the running mixer's
+    # can stand several dB apart. The returned c takes the size of the worse
+    # product, so that the model's intercept is the one every IIP3 row reads,
+    # with the sign of the products' mean in-phase part. The complex mean
+    # still serves for the compression of the tones.
     each = ((4 / 3) * low / (x1 ** 2 * x2.conjugate()), (4 / 3) * high / (x2 ** 2 * x1.conjugate()))
     c = (each[0] + each[1]) / 2
     a = ((y1 / x1 - c * (0.75 * abs(x1) ** 2 + 1.5 * abs(x2) ** 2))
@@ -63,7 +66,7 @@ def cubic(inputs, outputs, products):
     relative = c / a
     angle = abs(math.degrees(math.atan2(relative.imag, relative.real)))
     sign = 1.0 if relative.real >= 0 else -1.0
-    size = (abs(each[0]) + abs(each[1])) / 2
+    size = max(abs(each[0]), abs(each[1]))
     return abs(a), sign * size, min(angle, 180 - angle)
 
 

@@ -84,6 +84,19 @@ def test_cubic_with_memory_keeps_the_size_of_both_products(sign):
     assert gain == pytest.approx(a, rel=0.01)
 
 
+@pytest.mark.parametrize("larger", [0, 1])
+def test_cubic_takes_the_worse_of_two_unequal_products(larger):
+    # products 6 dB apart, the larger one first and then second
+    x1, x2, a, c = 0.002 + 0j, 0.002 + 0j, 4e-3, -0.8
+    sizes = [0.5, 0.5]
+    sizes[larger] = 1.0
+    low = 0.75 * c * sizes[0] * x1 ** 2 * x2.conjugate()
+    high = 0.75 * c * sizes[1] * x2 ** 2 * x1.conjugate()
+    outputs = [a * x1, a * x2]
+    _, fitted, _ = model_fit.cubic([x1, x2], outputs, [low, high])
+    assert fitted == pytest.approx(c, rel=1e-9)
+
+
 def test_cubic_is_the_same_with_the_tones_swapped():
     time, x, y = record(lambda x: 4e-3 * x - 0.8 * x ** 3, x1=0.02, x2=0.012)
     inputs, _ = model_fit.two_tone_phasors(time, x, *WINDOW, LEAD)
