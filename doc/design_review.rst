@@ -365,3 +365,60 @@ None of the parts below is built yet, so each run named is one still to come.
      - Start-up without a forced step while the LO is absent, the I/Q IIP3
        on the model, and each configuration budgeted by its longest run
      - CI time recorded in the README
+
+6. Review of the linearity and CI landing
+-----------------------------------------
+
+The landing with the exact LO, the coherence-checked DFT and the model's
+cubic from the running mixer was reviewed by one clean-clone CI run of
+commit 9d8d567 (green in 56.1 minutes on 8 cores), by reading the model
+bench, the fit, the lock and the order in which signoff starts its runs, and
+by rerunning the extracted conversion deck of that run as a two-tone run
+with IF tones of 25 and 30 MHz. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The model's cubic was the mean of two unequal products. At ff_hot the
+       transistors' products stand 4.7 dB apart (-72.7 and -77.5 dBc at
+       -30 dBm), and the memoryless model stood 1.01 dB above the worse one
+       (+7.38 against +6.36 dBm)
+     - serious
+     - The model's cubic takes the size of the worse product
+       (blovey.model_fit.cubic), so the model's IIP3 is the worse product's
+     - row model_iip3_fidelity at the five locked corners
+   * - 31
+     - The least intercept stood at no locked corner. ss, 85 C, 1.08 V with
+       wcs passives gives +1.99 dBm, 47.3 ohm of Zx and 210 ns of settling,
+       held only by project rows with ``at``. The IF load at twice its
+       length left the model at +0.15 to +2.50 dBm at the four locked
+       corners, so row iip3 refused it nowhere
+     - serious
+     - ss_hot locked as a fifth corner, the project rows that duplicated it
+       removed, the IF-load slip rerun there, and a second model-moving slip
+       planted that takes the model's IIP3 more than 1 dB below 0 dBm
+     - row iip3 at five corners, and the faults aimed at row iip3_ss_hot
+   * - 32
+     - CI ran 56.1 minutes against its 30 minute aim. The model bench
+       (400 ns of whole-mixer transient) started after the 30 offset
+       samples, and the IF-load fault reran it at four corners on two cores
+     - serious
+     - Locked rows reordered with the model bench first, its whole-mixer
+       run shortened, and each model-moving fault aimed at one corner
+     - CI time in the README and design notes, section 9
+   * - 33
+     - The product asymmetry at ff_hot is real and depends on the product
+       frequency: 2.5 dB apart at 20 and 35 MHz, 4.7 dB at 18.75 and
+       37.5 MHz, within 0.7 dB at every other corner
+     - minor
+     - None beyond finding 30. A memoryless model bounds the worse product
+       and is pessimistic for the better one by the gap
+     - the table of both products in design notes, section 8.4, and the
+       datasheet
