@@ -26,14 +26,15 @@ xlosrc lop lon lo_source delay=500n
 * No 5 ps step limit: the LO-absent span has nothing faster than the bias
 * loops, and once the LO runs its PWL corners are breakpoints that pace the
 * steps. reltol 1e-3 (1e-4 in every other transient) halves the steps of the
-* 400 ns with the LO running; at tt it left the settling time within 0.01 ns
+* span with the LO running; at tt it left the settling time within 0.01 ns
 * and moved the gate peak by 1 mV against the same run at reltol 1e-4
-* (doc/design_notes.rst 4.6).
+* (doc/design_notes.rst 4.6). The LO runs for 200 ns, ten times its
+* settling time at every locked corner (4.9).
 .control
 set num_threads=1
 set filetype=binary
 option reltol=1e-3
-tran 10p 900n 0 1n
+tran 10p 700n 0 1n
 write startup.raw v(ifp) v(ifn) v(xdut.x_p) v(xdut.x_n) v(xdut.lo_p) v(xdut.lo_n) i(vdd)
 + v(xdut.xcore.xcp.pg) v(xdut.xcore.xcn.pg) v(xdut.xcore.y) v(xdut.xcore.nbias)
 + v(xdut.pbias) v(xdut.xlo.gate_bias)

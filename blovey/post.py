@@ -39,7 +39,7 @@ OUTPUT_WEIGHT = (math.pi / 2) ** 2
 # startup timing
 RAMP_END = 100e-9
 LO_START = 500e-9
-RUN_END = 900e-9
+RUN_END = 700e-9
 SETTLE_BAND = 0.010
 
 # nodes held by a loop, then the self-biased ones

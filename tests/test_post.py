@@ -160,7 +160,7 @@ def test_stability_missing_run_fails(tmp_path):
 # -----------------------------------------------------------------------------
 
 def startup_record(folder, tau_p, tau_n, shift=0.06, gate_tau=0.0, drop=None):
-    time = np.arange(0, 900001) * 1e-12
+    time = np.arange(0, round(post.RUN_END / 1e-12) + 1) * 1e-12
     after = np.maximum(time - post.LO_START, 0)
     ripple = 0.02 * np.sin(2 * math.pi * post.LO_HZ * time) * (time > post.LO_START)
     ramp = np.minimum(time / post.RAMP_END, 1)

@@ -27,11 +27,19 @@ cload ifp ifn 0.5p
 * -----------------------------------------------------------------------------
 * 5.525 and 5.53125 GHz give IF tones of 25 and 31.25 MHz, whose third-order
 * products (18.75 and 37.5 MHz) fall on no second-order product.
+*
+* The tones rise over 72 ns. A tone switched on at once leaves a differential
+* offset on both quasi-floating gates that decays over about 100 ns and leaks
+* into the product bins. The rise is the integral of a 40 ns and a 32 ns
+* rectangle convolved, so its spectrum is zero at both IF tones and the
+* offset is not set up (doc/design_notes.rst 4.8).
 
-vrf1p rfsp rf2p dc 0 sin(0  {tone} 5.525g   0 0 0)
-vrf2p rf2p 0    dc 0 sin(0  {tone} 5.53125g 0 0 0)
-vrf1n rfsn rf2n dc 0 sin(0 {-tone} 5.525g   0 0 0)
-vrf2n rf2n 0    dc 0 sin(0 {-tone} 5.53125g 0 0 0)
+.func rise(t) {t <= 0 ? 0 : t < 32n ? t * t / 2560e-18 : t < 40n ? 0.4 + (t - 32n) / 40n : t < 72n ? 1 - (72n - t) * (72n - t) / 2560e-18 : 1}
+
+brf1p rfsp rf2p v = {tone} * rise(time) * sin(2 * pi * 5.525e9 * time)
+brf2p rf2p 0    v = {tone} * rise(time) * sin(2 * pi * 5.53125e9 * time)
+brf1n rfsn rf2n v = {-tone} * rise(time) * sin(2 * pi * 5.525e9 * time)
+brf2n rf2n 0    v = {-tone} * rise(time) * sin(2 * pi * 5.53125e9 * time)
 rsrcp rfsp rfp 50
 rsrcn rfsn rfn 50
 
