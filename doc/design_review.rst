@@ -410,9 +410,11 @@ with IF tones of 25 and 30 MHz. No limit was eased.
        (400 ns of whole-mixer transient) started after the 30 offset
        samples, and the IF-load fault reran it at four corners on two cores
      - serious
-     - Locked rows reordered with the model bench first, its whole-mixer
-       run shortened, and each model-moving fault aimed at one corner
-     - CI time in the README and design notes, section 9
+     - Locked rows reordered with the model bench first, each model-moving
+       fault aimed at one corner and the startup run's LO span halved: 35.2
+       minutes. No shorter whole-mixer run kept its products within 0.3 dB
+       of the settled ones, so the time stays listed in signoff/pending
+     - CI time in the README and design notes, sections 4.8 and 9
    * - 33
      - The product asymmetry at ff_hot is real and depends on the product
        frequency: 2.5 dB apart at 20 and 35 MHz, 4.7 dB at 18.75 and
