@@ -469,7 +469,8 @@ Two cases are kept as project rows on the locked corner ss_cold with ``at``:
   the coupling went to 0.3 pF (2.13). Row lo_gate_peak_high_supply holds the
   case.
 * ss_hot_low gives the least gain of every run, 10.56 dB, with 0.56 dB of
-  margin. Row conversion_gain_hot_low holds it.
+  margin. It is now the fifth locked corner, ss_hot, where every locked row
+  holds it, and it has left crossings/crossings.toml.
 
 Zx at sf_hot_low fell from 65.3 ohm (first cut, schematic) to 44.6 ohm with the
 extracted CCII, and at ff_hot_low from 51.7 to 41.7 ohm (see 1.7).
@@ -523,7 +524,7 @@ so all three levels lie in the cubic region; the growth above 3 between
 a fifth-order term joining the cubic. The rows are judged at -30 dBm, the
 level of the conversion-gain row. The least intercept on the locked corners
 is +3.12 dBm at ss_cold, and the least of all +1.99 dBm at ss, 85 C,
-1.08 V (row iip3_transistors_hot_low), with 1.8 to 2.0 dB of margin at the
+1.08 V (now the locked corner ss_hot), with 1.8 to 2.0 dB of margin at the
 three levels.
 
 The two products stand within 0.6 dB of each other at tt, ss_cold and
@@ -545,7 +546,7 @@ and 0.14 dB over the conversion-gain limit. That point is not among the
 crossings of section 6, whose ss_hot_low has wcs passives. The conversion
 bench there gave 10.19 dB (signoff sim of the conversion bench at
 ss_cold_lowrc with temp=85, commit d9411a4), and row conversion_gain_hot_low
-now holds that point as well as ss_cold at 85 C.
+holds that point (ss_hot holds ss_cold at 85 C).
 
 8. Model
 --------
@@ -647,25 +648,44 @@ now holds that point as well as ss_cold at 85 C.
    intercept at every level, while the transistors' moves 0.2 to 0.9 dB
    over -35 to -25 dBm (section 7).
 
-8.5 A load fault that the model no longer catches at the locked corners
+8.5 Load slips that move the model's IIP3
    The IF load resistors at twice their length raise the transimpedance by
    about half (3.5 dB of gain at tt), and the output cubic with it. In the
    CI run of commit c1f390a the held-front-end model fell to -0.28 dBm at
-   tt, and row iip3 caught the fault. With the chain's cubic of 8.4 the
-   model follows the transistors with the fault too. On a planted copy of
-   commit 64989e1 (window at 100 ns) the model gave +0.22 dBm at ss_cold and
-   +0.83 dBm at ss_cold_lowrc, the transistors +0.11 and +0.63 dBm; on a
-   planted copy of d9411a4 (window at 240 ns) the transistors gave -0.24 dBm
-   and the model -0.11 dBm at ss, 85 C, 1.08 V (signoff sim of the model
-   bench, -30 dBm tones). In the CI run of commit 2f85a06 the planted copy
-   gave the model +0.15 dBm at ss_cold and +1.52 dBm at tt, and the
-   transistors -0.24 dBm at ss, 85 C, 1.08 V. The slip lowers the model's IIP3 by
-   about 5 dB, but row iip3 (0 dBm at the locked corners) no longer refuses
-   it. The fault stays in signoff/blovey.toml as it was and is listed in
-   signoff/pending as a miss. The same patch is planted a second time
-   against row iip3_transistors_hot_low (fault
-   if_load_double_length_hot_low), which it makes fail at the point where
-   the intercept is least. The design is not changed to catch it.
+   tt, and row iip3 caught the fault. Once the model followed the
+   transistors (8.4), the slip left the model's IIP3 at +0.15 dBm at
+   ss_cold and +1.52 dBm at tt in the CI run of commit 2f85a06, and row
+   iip3 at the four corners of that lock did not refuse it.
+
+   With ss_hot locked and the cubic from the worse product, row iip3
+   refuses the slip at ss_hot, by 0.22 dB. A second slip was planted that a
+   gain in linearity would not hide: R1 and R2 of the IF load placed with
+   the kit's rhigh symbol where the schematic needs rppd, about 3.9 kohm
+   each instead of 750 ohm. At ss_hot the load's common-mode loop no longer
+   holds the output at its set point (0.486 V against 0.541 V over the
+   window with the load at twice its length, signoff sim runs of the model
+   bench on planted copies of commit fad2bd2), and the mixer still converts. Both slips
+   are aimed at row iip3_ss_hot, the model's IIP3 at ss_hot alone, so that
+   each costs one model run in the faults. The table gives both slips at
+   every locked corner: ss_hot from the faults of the CI run of commit
+   5b76193, the other corners from signoff sim runs of the model bench on
+   planted copies of the same commit.
+
+   ======================  ===========================  ===========================
+   corner                  twice the length             rhigh
+                           gain / transistors / model   gain / transistors / model
+                           (dB / dBm / dBm)             (dB / dBm / dBm)
+   ======================  ===========================  ===========================
+   tt                      17.43 / +1.39 / +1.35        20.44 / +0.23 / +0.15
+   ss_cold                 15.62 / +0.23 / +0.20        18.94 / +0.04 / -0.05
+   ss_cold_lowrc           15.32 / +0.88 / +0.86        18.54 / +0.45 / +0.38
+   ss_hot                  13.99 / -0.18 / -0.22        17.06 / -2.67 / -2.76
+   ff_hot                  17.56 / +2.08 / +2.04        20.08 / +0.22 / +0.15
+   ======================  ===========================  ===========================
+
+   The rhigh slip lowers the model's IIP3 by 3.1 to 6.3 dB against the
+   unplanted run, and takes it below 0 dBm at ss_hot (-2.76 dBm) and
+   ss_cold (-0.05 dBm). The design was not changed for either catch.
 
    Two other slips were tried when the fault was first chosen. Duplicating
    the 24 Z-copy fingers that drain on z in the extracted CCII raised the
