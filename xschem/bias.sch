@@ -14,6 +14,7 @@ C {devices/iopin.sym} -500 -540 0 0 {name=p3 lab=nbias}
 C {devices/iopin.sym} -500 -510 0 0 {name=p4 lab=pbias}
 C {devices/iopin.sym} -500 -480 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -500 -450 0 0 {name=p6 lab=vss}
+C {devices/iopin.sym} -500 -420 0 0 {name=p7 lab=en}
 T {reference} 0 -640 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -560 0 0 {name=M1 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -590 0 1 {name=l1 sig_type=std_logic lab=iref}
@@ -70,3 +71,34 @@ C {sg13g2_pr/cap_cmim.sym} 1820 -280 0 0 {name=C3 model=cap_cmim w=18e-6 l=18e-6
 C {devices/lab_pin.sym} 1820 -310 0 0 {name=l31 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1820 -250 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {0.5 pF, the gates add 2 to 3 pF} 1930 -290 0 0 0.25 0.25 {}
+T {power-down} 0 -140 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -90 0 1 {name=l33 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 -60 0 0 {name=l34 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l35 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 20 -60 0 1 {name=l36 sig_type=std_logic lab=vdd}
+T {en inverter, drives three small gates} 110 -70 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 50 0 1 {name=l37 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} -20 80 0 0 {name=l38 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 20 110 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 80 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {half the PMOS width, trip near vdd/2} 110 70 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -60 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -90 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 -60 0 0 {name=l42 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l43 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 620 -60 0 1 {name=l44 sig_type=std_logic lab=vdd}
+T {pbias to vdd when off: 3 pF in a few ns} 710 -70 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 80 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 50 0 1 {name=l45 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 580 80 0 0 {name=l46 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 620 110 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 80 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {nbias to vss when off} 710 70 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 80 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 50 0 1 {name=l49 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 1180 80 0 0 {name=l50 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 1220 110 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 80 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {iref held within 10 mV of vss at 20 uA} 1310 70 0 0 0.25 0.25 {}

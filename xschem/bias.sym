@@ -28,3 +28,6 @@ T {vdd} 5 -60 0 0 0.2 0.2 {}
 L 4 0 60 0 80 {}
 B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
 T {vss} 5 40 0 0 0.2 0.2 {}
+L 4 -40 60 -40 80 {}
+B 5 -42.5 77.5 -37.5 82.5 {name=en dir=inout}
+T {en} -35 40 0 0 0.2 0.2 {}

@@ -16,6 +16,7 @@ C {devices/iopin.sym} -340 -480 0 0 {name=p5 lab=nbias}
 C {devices/iopin.sym} -340 -450 0 0 {name=p6 lab=pbias}
 C {devices/iopin.sym} -340 -420 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -340 -390 0 0 {name=p8 lab=vss}
+C {devices/iopin.sym} -340 -360 0 0 {name=p9 lab=en}
 T {input pair and tail} 0 -640 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -560 0 0 {name=M1 l=1u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 -590 0 1 {name=l1 sig_type=std_logic lab=vdd}
@@ -103,3 +104,10 @@ C {sg13g2_pr/rppd.sym} 2100 -410 0 0 {name=R2 w=2e-6 l=10e-6 model=rppd body=vss
 C {devices/lab_pin.sym} 2100 -440 0 0 {name=l51 sig_type=std_logic lab=cm}
 C {devices/lab_pin.sym} 2100 -380 0 1 {name=l52 sig_type=std_logic lab=x}
 T {1.3 kohm, LHP zero near crossover, 66 deg or more} 2160 -430 0 0 0.25 0.25 {}
+T {power-down} 1600 -160 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -80 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -110 0 1 {name=l53 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1580 -80 0 0 {name=l54 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1620 -50 0 1 {name=l55 sig_type=std_logic lab=pq}
+C {devices/lab_pin.sym} 1620 -80 0 1 {name=l56 sig_type=std_logic lab=vdd}
+T {pq to vdd when off, so pg follows and M7, M9 carry no mirrored leakage} 1660 -90 0 0 0.25 0.25 {}

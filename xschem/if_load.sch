@@ -16,6 +16,7 @@ C {devices/iopin.sym} -500 -480 0 0 {name=p5 lab=nbias}
 C {devices/iopin.sym} -500 -450 0 0 {name=p6 lab=pbias}
 C {devices/iopin.sym} -500 -420 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -500 -390 0 0 {name=p8 lab=vss}
+C {devices/iopin.sym} -500 -360 0 0 {name=p9 lab=en}
 T {load resistors} 0 -640 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 40 -560 0 0 {name=R1 w=2e-6 l=5.52e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 40 -590 0 0 {name=l1 sig_type=std_logic lab=ifp}
@@ -61,7 +62,7 @@ C {devices/lab_pin.sym} 1240 -250 0 0 {name=l20 sig_type=std_logic lab=ref}
 T {unit} 1350 -290 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1240 -140 0 0 {name=R11 w=1e-6 l=116.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1240 -170 0 0 {name=l21 sig_type=std_logic lab=ref}
-C {devices/lab_pin.sym} 1240 -110 0 0 {name=l22 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1240 -110 0 0 {name=l22 sig_type=std_logic lab=ref_foot}
 T {vdd/4, same as sense at vdd/2} 1350 -150 0 0 0.25 0.25 {}
 T {centre current} 0 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -180 0 0 {name=M1 l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -168,3 +169,28 @@ C {devices/lab_pin.sym} 1680 290 0 0 {name=l84 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1800 260 0 0 {name=C13 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 1800 230 0 0 {name=l85 sig_type=std_logic lab=comp}
 C {devices/lab_pin.sym} 1800 290 0 0 {name=l86 sig_type=std_logic lab=vss}
+T {power-down} 2400 -640 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -560 0 0 {name=M10 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -590 0 1 {name=l101 sig_type=std_logic lab=ref_foot}
+C {devices/lab_pin.sym} 2380 -560 0 0 {name=l102 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 2420 -530 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 -560 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {cuts the 10 uA divider; 10 um, under 1 mV on ref} 2510 -570 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -420 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -450 0 1 {name=l105 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2380 -420 0 0 {name=l106 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 2420 -390 0 1 {name=l107 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 2420 -420 0 1 {name=l108 sig_type=std_logic lab=vdd}
+T {en inverter, drives M13 alone} 2510 -430 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -280 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -310 0 1 {name=l109 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 2380 -280 0 0 {name=l110 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 2420 -250 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 -280 0 1 {name=l112 sig_type=std_logic lab=vss}
+T {half the PMOS width, trip near vdd/2} 2510 -290 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -140 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -170 0 1 {name=l113 sig_type=std_logic lab=cm_drive}
+C {devices/lab_pin.sym} 2380 -140 0 0 {name=l114 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 2420 -110 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 -140 0 1 {name=l116 sig_type=std_logic lab=vss}
+T {cm_drive to vss: M4 and the trim mirror off} 2510 -150 0 0 0.25 0.25 {}

@@ -15,6 +15,7 @@ C {devices/iopin.sym} -340 -910 0 0 {name=p4 lab=lo_n}
 C {devices/iopin.sym} -340 -880 0 0 {name=p5 lab=pbias}
 C {devices/iopin.sym} -340 -850 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -340 -820 0 0 {name=p7 lab=vss}
+C {devices/iopin.sym} -340 -790 0 0 {name=p8 lab=en}
 T {lo_p phase} 0 -1040 0 0 0.3 0.3 {}
 T {fed from lon, three inversions} 200 -1040 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 40 -920 0 0 {name=C11 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
@@ -34,7 +35,7 @@ T {full swing into stage 2 at ss_cold} 480 -930 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -800 0 0 {name=M12 l=0.13u w=7.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 -830 0 1 {name=l11 sig_type=std_logic lab=stage1_p}
 C {devices/lab_pin.sym} 400 -800 0 0 {name=l12 sig_type=std_logic lab=input_p}
-C {devices/lab_pin.sym} 440 -770 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 -770 0 1 {name=l13 sig_type=std_logic lab=foot_p}
 C {devices/lab_pin.sym} 440 -800 0 1 {name=l14 sig_type=std_logic lab=vss}
 T {ratio 2, trip set by the replica} 480 -810 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -920 0 0 {name=M13 l=0.13u w=14u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -88,7 +89,7 @@ T {full swing into stage 2 at ss_cold} 480 -370 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -240 0 0 {name=M22 l=0.13u w=7.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 -270 0 1 {name=l45 sig_type=std_logic lab=stage1_n}
 C {devices/lab_pin.sym} 400 -240 0 0 {name=l46 sig_type=std_logic lab=input_n}
-C {devices/lab_pin.sym} 440 -210 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 -210 0 1 {name=l47 sig_type=std_logic lab=foot_n}
 C {devices/lab_pin.sym} 440 -240 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {ratio 2, trip set by the replica} 480 -250 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -360 0 0 {name=M23 l=0.13u w=14u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -181,7 +182,7 @@ T {stage 1 fingers, input tied to output} 480 610 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 740 0 0 {name=M4 l=0.13u w=1.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 710 0 1 {name=l103 sig_type=std_logic lab=trip}
 C {devices/lab_pin.sym} 400 740 0 0 {name=l104 sig_type=std_logic lab=trip}
-C {devices/lab_pin.sym} 440 770 0 1 {name=l105 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 770 0 1 {name=l105 sig_type=std_logic lab=trip_foot}
 C {devices/lab_pin.sym} 440 740 0 1 {name=l106 sig_type=std_logic lab=vss}
 T {1.55 um finger: trip 4 mV low, stage 2 rests low} 480 730 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1160 540 0 0 {name=C41 model=cparasitic C=5f spiceprefix=X}
@@ -258,3 +259,52 @@ C {devices/lab_pin.sym} 1640 570 0 1 {name=lC44b sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1000 540 0 0 {name=C45 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 1000 510 0 1 {name=lC45a sig_type=std_logic lab=idle}
 C {devices/lab_pin.sym} 1000 570 0 1 {name=lC45b sig_type=std_logic lab=vss}
+T {power-down} 780 500 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -660 0 0 {name=M19 l=0.13u w=15u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 -690 0 1 {name=l201 sig_type=std_logic lab=foot_p}
+C {devices/lab_pin.sym} 400 -660 0 0 {name=l202 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 440 -630 0 1 {name=l203 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 -660 0 1 {name=l204 sig_type=std_logic lab=vss}
+T {stage 1 footer: twice M12, fingers as M12} 480 -670 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -1040 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 -1070 0 1 {name=l205 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 -1040 0 0 {name=l206 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 440 -1010 0 1 {name=l207 sig_type=std_logic lab=stage1_p}
+C {devices/lab_pin.sym} 440 -1040 0 1 {name=l208 sig_type=std_logic lab=vdd}
+T {holds stage 1 high when off} 480 -1050 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -100 0 0 {name=M29 l=0.13u w=15u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 -130 0 1 {name=l209 sig_type=std_logic lab=foot_n}
+C {devices/lab_pin.sym} 400 -100 0 0 {name=l210 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 440 -70 0 1 {name=l211 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 -100 0 1 {name=l212 sig_type=std_logic lab=vss}
+T {stage 1 footer: twice M22, fingers as M22} 480 -110 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -480 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 -510 0 1 {name=l213 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 -480 0 0 {name=l214 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 440 -450 0 1 {name=l215 sig_type=std_logic lab=stage1_n}
+C {devices/lab_pin.sym} 440 -480 0 1 {name=l216 sig_type=std_logic lab=vdd}
+T {holds stage 1 high when off} 480 -490 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 860 0 0 {name=M8 l=0.13u w=3.1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 830 0 1 {name=l217 sig_type=std_logic lab=trip_foot}
+C {devices/lab_pin.sym} 400 860 0 0 {name=l218 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 440 890 0 1 {name=l219 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 860 0 1 {name=l220 sig_type=std_logic lab=vss}
+T {twice M4, as the footers: trip tracks stage 1} 480 850 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 380 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 350 0 1 {name=l221 sig_type=std_logic lab=gate_bias}
+C {devices/lab_pin.sym} 760 380 0 0 {name=l222 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 800 410 0 1 {name=l223 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 380 0 1 {name=l224 sig_type=std_logic lab=vss}
+T {quad gates to vss through R13, R23 when off} 840 370 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 620 0 0 {name=M30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 590 0 1 {name=l225 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 760 620 0 0 {name=l226 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 800 650 0 1 {name=l227 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 800 620 0 1 {name=l228 sig_type=std_logic lab=vdd}
+T {en inverter, drives M9 alone} 840 610 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 740 0 0 {name=M31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 710 0 1 {name=l229 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 760 740 0 0 {name=l230 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 800 770 0 1 {name=l231 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 740 0 1 {name=l232 sig_type=std_logic lab=vss}
+T {half the PMOS width, trip near vdd/2} 840 730 0 0 0.25 0.25 {}

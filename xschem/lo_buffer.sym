@@ -31,3 +31,6 @@ T {vdd} 45 -95 0 0 0.2 0.2 {}
 L 4 0 100 0 120 {}
 B 5 -2.5 117.5 2.5 122.5 {name=vss dir=inout}
 T {vss} 5 80 0 0 0.2 0.2 {}
+L 4 -40 100 -40 120 {}
+B 5 -42.5 117.5 -37.5 122.5 {name=en dir=inout}
+T {en} -35 80 0 0 0.2 0.2 {}
