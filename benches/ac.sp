@@ -9,9 +9,11 @@
 * The quad gates sit on the rails, so lo_p connects rf_p to x_p. The 0 V
 * sources carry the current into each CCII's own X pin.
 
-xdut  rfp rfn vdd 0 qxp cxp cxp qxn cxn cxn ifp ifn cm cm iref pbias vdd 0 blovey_core
+xdut  rfp rfn vdd 0 qxp cxp cxp qxn cxn cxn ifp ifn cm cm iref pbias en vdd 0 blovey_core
 vdd   vdd 0 {vdd}
 iref  vdd iref 20u
+ven   en_drive 0 {vdd}
+ren   en_drive en 200
 vxp   qxp cxp dc 0
 vxn   qxn cxn dc 0
 

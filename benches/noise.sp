@@ -10,9 +10,11 @@
 * RF path impedance of the running mixer. ngspice has no periodic noise, so
 * this figure is an estimate.
 
-xdut  rfp rfn vdd 0 qxp qxp qxp qxn qxn qxn ifp ifn cm cm iref pbias vdd 0 blovey_core crf_scale=221
+xdut  rfp rfn vdd 0 qxp qxp qxp qxn qxn qxn ifp ifn cm cm iref pbias en vdd 0 blovey_core crf_scale=221
 vdd   vdd 0 {vdd}
 iref  vdd iref 20u
+ven   en_drive 0 {vdd}
+ren   en_drive en 200
 cload ifp ifn 0.5p
 
 * source, 50 ohm each side

@@ -8,9 +8,11 @@
 * Mixer, no RF tone
 * -----------------------------------------------------------------------------
 
-xdut  rfp rfn lop lon ifp ifn iref vdd 0 blovey
+xdut  rfp rfn lop lon ifp ifn iref en vdd 0 blovey
 vdd   vdd 0 {vdd}
 iref  vdd iref 20u
+ven   en_drive 0 {vdd}
+ren   en_drive en 200
 cload ifp ifn 0.5p
 rsrcp rfp 0 50
 rsrcn rfn 0 50

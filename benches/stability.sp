@@ -9,9 +9,11 @@
 * Each probe is a 0 V source from the driver to the sense node and a 0 A
 * source into the driver node, so every loop is closed until its run.
 
-xdut  rfp rfn vdd 0 cxp cxp csp cxn cxn csn ifp ifn cmd cmc iref pbias vdd 0 blovey_core
+xdut  rfp rfn vdd 0 cxp cxp csp cxn cxn csn ifp ifn cmd cmc iref pbias en vdd 0 blovey_core
 vdd   vdd 0 {vdd}
 iref  vdd iref 20u
+ven   en_drive 0 {vdd}
+ren   en_drive en 200
 
 vprp  csp cxp dc 0 ac 0
 iprp  0   cxp dc 0 ac 0

@@ -1,16 +1,21 @@
-* startup.sp              supply ramp, LO absent, then LO start
+* startup.sp              supply ramp, LO start, power-down and wake-up
 * =============================================================================
 
 .include $ROOT/netlist/blovey.spice
 .include $ROOT/benches/lo_source.inc
 
+.param pd_start = 700n
+.param wake     = 1100n
+
 * -----------------------------------------------------------------------------
 * Mixer with ramped supply and reference
 * -----------------------------------------------------------------------------
 
-xdut  rfp rfn lop lon ifp ifn iref vdd 0 blovey
+xdut  rfp rfn lop lon ifp ifn iref en vdd 0 blovey
 vdd   vdd 0 pwl(0 0 100n {vdd})
-iref  vdd iref pwl(0 0 100n 20u)
+iref  vdd iref pwl(0 0 100n 20u {pd_start} 20u {pd_start + 1n} 0 {wake - 10n} 0 {wake - 9n} 20u)
+ven   en_drive 0 pwl(0 0 100n {vdd} {pd_start} {vdd} {pd_start + 100p} 0 {wake} 0 {wake + 100p} {vdd})
+ren   en_drive en 200
 cload ifp ifn 0.5p
 rsrcp rfp 0 50
 rsrcn rfn 0 50
@@ -34,7 +39,7 @@ xlosrc lop lon lo_source delay=500n
 set num_threads=1
 set filetype=binary
 option reltol=1e-3
-tran 10p 700n 0 1n
+tran 10p 1500n 0 1n
 write startup.raw v(ifp) v(ifn) v(xdut.x_p) v(xdut.x_n) v(xdut.lo_p) v(xdut.lo_n) i(vdd)
 + v(xdut.xcore.xcp.pg) v(xdut.xcore.xcn.pg) v(xdut.xcore.y) v(xdut.xcore.nbias)
 + v(xdut.pbias) v(xdut.xlo.gate_bias)

@@ -10,7 +10,7 @@
 * Crf for the noise estimate alone.
 
 .subckt blovey_core rfp rfn lo_p lo_n qx_p cx_p cs_p qx_n cx_n cs_n ifp ifn
-+ cm_drive cm_centre iref pbias vdd vss crf_scale=1
++ cm_drive cm_centre iref pbias en vdd vss crf_scale=1
 
 * RF coupling, 1 pF each
 xcrfp rfp  rcp  cap_cmim w={25.8u*crf_scale} l=25.8u
@@ -24,14 +24,14 @@ xrsn  rcn  rf_n vss rppd w=4u l=0.886u b=0 m=1
 xquad rf_p rf_n lo_p lo_n qx_p qx_n vss switch_quad
 
 * current conveyors
-xcp   y cx_p cs_p ifp nbias pbias vdd vss ccii
-xcn   y cx_n cs_n ifn nbias pbias vdd vss ccii
+xcp   y cx_p cs_p ifp nbias pbias vdd vss en ccii
+xcn   y cx_n cs_n ifn nbias pbias vdd vss en ccii
 
 * transimpedance load with common-mode feedback
-xload ifp ifn cm_drive cm_centre nbias pbias vdd vss if_load
+xload ifp ifn cm_drive cm_centre nbias pbias vdd vss en if_load
 
 * bias bank
-xbias iref y nbias pbias vdd vss bias
+xbias iref y nbias pbias vdd vss en bias
 
 * estimated wire loads, dropped where extraction replaces them
 xw01  rcp       vss cparasitic c=5f
@@ -54,7 +54,7 @@ xw14  lo_n      vss cparasitic c=30f
 * Whole mixer
 * -----------------------------------------------------------------------------
 
-.subckt blovey rfp rfn lop lon ifp ifn iref vdd vss
-xcore rfp rfn lo_p lo_n x_p x_p x_p x_n x_n x_n ifp ifn cm cm iref pbias vdd vss blovey_core
-xlo   lop lon lo_p lo_n pbias vdd vss lo_buffer
+.subckt blovey rfp rfn lop lon ifp ifn iref en vdd vss
+xcore rfp rfn lo_p lo_n x_p x_p x_p x_n x_n x_n ifp ifn cm cm iref pbias en vdd vss blovey_core
+xlo   lop lon lo_p lo_n pbias vdd vss en lo_buffer
 .ends blovey

@@ -105,9 +105,9 @@ C {devices/lab_pin.sym} 2100 -440 0 0 {name=l51 sig_type=std_logic lab=cm}
 C {devices/lab_pin.sym} 2100 -380 0 1 {name=l52 sig_type=std_logic lab=x}
 T {1.3 kohm, LHP zero near crossover, 66 deg or more} 2160 -430 0 0 0.25 0.25 {}
 T {power-down} 1600 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -80 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -80 0 0 {name=M12 l=0.13u w=5.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -110 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 -80 0 0 {name=l54 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1620 -50 0 1 {name=l55 sig_type=std_logic lab=pq}
 C {devices/lab_pin.sym} 1620 -80 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {pq to vdd when off, so pg follows and M7, M9 carry no mirrored leakage} 1660 -90 0 0 0.25 0.25 {}
+T {pq to vdd when off, so pg follows and M7, M9 carry no current. M10's finger, to share its straps} 1660 -90 0 0 0.25 0.25 {}

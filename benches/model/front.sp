@@ -12,12 +12,14 @@
 * Mixer as its two top-level blocks, X nodes probed
 * -----------------------------------------------------------------------------
 
-xcore rfp rfn lo_p lo_n qxp cxp cxp qxn cxn cxn ifp ifn cm cm iref pbias vdd 0 blovey_core
-xlo   lop lon lo_p lo_n pbias vdd 0 lo_buffer
+xcore rfp rfn lo_p lo_n qxp cxp cxp qxn cxn cxn ifp ifn cm cm iref pbias en vdd 0 blovey_core
+xlo   lop lon lo_p lo_n pbias vdd 0 en lo_buffer
 vxp   qxp cxp dc 0
 vxn   qxn cxn dc 0
 vdd   vdd 0 {vdd}
 iref  vdd iref 20u
+ven   en_drive 0 {vdd}
+ren   en_drive en 200
 
 * next-stage load
 cload ifp ifn 0.5p

@@ -5,11 +5,13 @@
 * bench, and a unit differential ac current flows into the X nodes; the 0 V
 * probes read what each CCII takes. It gives r1 and fp of the model.
 
-xcore rfp rfn vdd 0 qxp cxp cxp qxn cxn cxn ifp ifn cm cm iref pbias vdd 0 blovey_core
+xcore rfp rfn vdd 0 qxp cxp cxp qxn cxn cxn ifp ifn cm cm iref pbias en vdd 0 blovey_core
 vxp   qxp cxp dc 0
 vxn   qxn cxn dc 0
 vdd   vdd 0 {vdd}
 iref  vdd iref 20u
+ven   en_drive 0 {vdd}
+ren   en_drive en 200
 
 * RF ports terminated by the source, next-stage load
 rsrcp rfp 0 50
