@@ -135,40 +135,6 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=l62 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {matches M8} 1910 -10 0 0 0.25 0.25 {}
-T {wire loads} 580 180 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 600 260 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 600 230 0 0 {name=l65 sig_type=std_logic lab=centre}
-C {devices/lab_pin.sym} 600 290 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 720 260 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 720 230 0 0 {name=l67 sig_type=std_logic lab=ifp_mid}
-C {devices/lab_pin.sym} 720 290 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 840 260 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 840 230 0 0 {name=l69 sig_type=std_logic lab=ifn_mid}
-C {devices/lab_pin.sym} 840 290 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 260 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 960 230 0 0 {name=l71 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 960 290 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1080 260 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1080 230 0 0 {name=l73 sig_type=std_logic lab=ref_top}
-C {devices/lab_pin.sym} 1080 290 0 0 {name=l74 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 260 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 230 0 0 {name=l75 sig_type=std_logic lab=ref_mid}
-C {devices/lab_pin.sym} 1200 290 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1320 260 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1320 230 0 0 {name=l77 sig_type=std_logic lab=ref}
-C {devices/lab_pin.sym} 1320 290 0 0 {name=l78 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1440 260 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1440 230 0 0 {name=l79 sig_type=std_logic lab=trim}
-C {devices/lab_pin.sym} 1440 290 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1560 260 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1560 230 0 0 {name=l81 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1560 290 0 0 {name=l82 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1680 260 0 0 {name=C12 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1680 230 0 0 {name=l83 sig_type=std_logic lab=mirror}
-C {devices/lab_pin.sym} 1680 290 0 0 {name=l84 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 260 0 0 {name=C13 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1800 230 0 0 {name=l85 sig_type=std_logic lab=comp}
-C {devices/lab_pin.sym} 1800 290 0 0 {name=l86 sig_type=std_logic lab=vss}
 T {power-down} 2400 -640 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -560 0 0 {name=M10 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -590 0 1 {name=l101 sig_type=std_logic lab=ref_foot}
