@@ -7,7 +7,7 @@
 * x and xs join at the pin as in the mixer. The 0 V source carries the
 * current into the X pin, and the AC current enters on the quad side.
 
-xdut  y cx cx z nbias pbias vdd 0 vdd ccii
+xdut  y cx cx z nbias pbias vdd 0 vdd vdd ccii
 vdd   vdd 0 {vdd}
 vy    y   0 dc 0.25
 vx    qx  cx dc 0

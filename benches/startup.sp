@@ -5,7 +5,7 @@
 .include $ROOT/benches/lo_source.inc
 
 .param pd_start = 700n
-.param wake     = 1100n
+.param wake     = 1000n
 
 * -----------------------------------------------------------------------------
 * Mixer with ramped supply and reference
@@ -39,7 +39,7 @@ xlosrc lop lon lo_source delay=500n
 set num_threads=1
 set filetype=binary
 option reltol=1e-3
-tran 10p 1500n 0 1n
+tran 10p 1400n 0 1n
 write startup.raw v(ifp) v(ifn) v(xdut.x_p) v(xdut.x_n) v(xdut.lo_p) v(xdut.lo_n) i(vdd)
 + v(xdut.xcore.xcp.pg) v(xdut.xcore.xcn.pg) v(xdut.xcore.y) v(xdut.xcore.nbias)
 + v(xdut.pbias) v(xdut.xlo.gate_bias)

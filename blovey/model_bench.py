@@ -214,11 +214,13 @@ def compile_model(folder):
     return binary
 
 
-def run_model(folder, binary, params_file, tone_dbm):
+def run_model(folder, binary, params_file, tone_dbm, power_down_ns=None):
+    """Model record; power_down_ns=(start, stop) holds en low between them."""
     record = folder / "model_twotone.txt"
     record.unlink(missing_ok=True)
+    options = [] if power_down_ns is None else [f"+power_down_ns={power_down_ns[0]}", f"+wake_ns={power_down_ns[1]}"]
     result = subprocess.run(["vvp", "-n", str(binary), f"+params={params_file}", f"+tone_dbm={tone_dbm}",
-                             f"+record={record}"], capture_output=True, text=True)
+                             f"+record={record}"] + options, capture_output=True, text=True)
     if result.returncode != 0 or "FATAL" in result.stdout or not record.is_file():
         raise BenchError(f"model run failed: {(result.stdout + result.stderr).strip()}")
     try:

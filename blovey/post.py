@@ -36,11 +36,15 @@ SOURCE_RESISTORS = {"rsrcp", "rsrcn"}
 OUTPUT_SIDE = re.compile(r"\.xload\.|\.xc[pn]\.xm[89]\.", re.IGNORECASE)
 OUTPUT_WEIGHT = (math.pi / 2) ** 2
 
-# startup timing
+# startup timing: supply ramp, LO start, then en low with the reference off,
+# and en high again with the reference on 10 ns before it
 RAMP_END = 100e-9
 LO_START = 500e-9
-RUN_END = 700e-9
+PD_START = 700e-9
+WAKE = 1000e-9
+RUN_END = 1400e-9
 SETTLE_BAND = 0.010
+SPAN = 40e-9
 
 # nodes held by a loop, then the self-biased ones
 SETTLE_NODES = {"x_p": "v(xdut.x_p)", "x_n": "v(xdut.x_n)",
@@ -171,37 +175,52 @@ def startup(folder):
     def resampled(name):
         return np.interp(uniform, time, raw.vector(plot, name).real)
 
+    def lo_settling(values, start, stop):
+        """Settling of the LO-period means from start, against their last span, and their end drift."""
+        means = measure.period_means(uniform, values, LO_PERIOD, start, stop)
+        ends = start + LO_PERIOD * np.arange(1, len(means) + 1)
+        last = ends > stop - SPAN
+        final = means[last].mean()
+        settle = measure.settling_time(np.concatenate(([start], ends)), np.concatenate(([means[0]], means)),
+                                       start, final, SETTLE_BAND)
+        halves = np.array_split(means[last], 2)
+        return settle, abs(halves[1].mean() - halves[0].mean())
+
     nodes = {"common mode": (resampled("v(ifp)") + resampled("v(ifn)")) / 2}
     nodes.update((label, resampled(net)) for label, net in SETTLE_NODES.items())
-    idle_settle, lo_settle, end_drift = 0.0, 0.0, 0.0
+    idle_settle, lo_settle, wake, end_drift = 0.0, 0.0, 0.0, 0.0
     slowest = ("", -1.0)
+    slowest_wake = ("", -1.0)
     for label, values in nodes.items():
-        # LO absent: settled against the last 40 ns before the LO starts
+        # LO absent: settled against the last span before the LO starts
         idle = uniform < LO_START
-        final = measure.mean(uniform, values, LO_START - 40e-9, LO_START)
+        final = measure.mean(uniform, values, LO_START - SPAN, LO_START)
         node_settle = measure.settling_time(uniform[idle], values[idle], RAMP_END, final, SETTLE_BAND)
         idle_settle = max(idle_settle, node_settle)
-        # LO running: LO-period means against their last 40 ns
-        means = measure.period_means(uniform, values, LO_PERIOD, LO_START, RUN_END)
-        ends = LO_START + LO_PERIOD * np.arange(1, len(means) + 1)
-        last = ends > RUN_END - 40e-9
-        final = means[last].mean()
-        node_lo = measure.settling_time(np.concatenate(([LO_START], ends)), np.concatenate(([means[0]], means)),
-                                        LO_START, final, SETTLE_BAND)
+        node_lo, drift = lo_settling(values, LO_START, PD_START)
         lo_settle = max(lo_settle, node_lo)
+        end_drift = max(end_drift, drift)
         if max(node_settle, node_lo) > slowest[1]:
             slowest = (label, max(node_settle, node_lo))
-        halves = np.array_split(means[last], 2)
-        end_drift = max(end_drift, abs(halves[1].mean() - halves[0].mean()))
+        node_wake, drift = lo_settling(values, WAKE, RUN_END)
+        wake = max(wake, node_wake)
+        end_drift = max(end_drift, drift)
+        if node_wake > slowest_wake[1]:
+            slowest_wake = (label, node_wake)
     emit("settle_ns", max(idle_settle, lo_settle) * 1e9)
     emit("idle_settle_ns", idle_settle * 1e9)
     emit("lo_settle_ns", lo_settle * 1e9)
+    emit("wake_ns", wake * 1e9)
     emit("end_drift_mv", end_drift * 1e3)
-    print(f"startup: slowest node is {slowest[0]}", file=sys.stderr)
-    gates = np.maximum(raw.vector(plot, "v(xdut.lo_p)").real, raw.vector(plot, "v(xdut.lo_n)").real)
-    emit("gate_peak_v", float(gates.max()))
-    emit("idle_ma", -measure.mean(uniform, resampled("i(vdd)"), LO_START - 40e-9, LO_START) * 1e3)
-    emit("out_cm_v", float(nodes["common mode"][uniform > RUN_END - 40e-9].mean()))
+    print(f"startup: slowest node is {slowest[0]}, after wake-up {slowest_wake[0]}", file=sys.stderr)
+
+    gates = np.maximum(resampled("v(xdut.lo_p)"), resampled("v(xdut.lo_n)"))
+    emit("gate_peak_v", float(gates[uniform < PD_START].max()))
+    emit("gate_peak_pd_v", float(gates[uniform >= PD_START].max()))
+    supply = -resampled("i(vdd)")
+    emit("idle_ma", measure.mean(uniform, supply, LO_START - SPAN, LO_START) * 1e3)
+    emit("pd_ua", measure.mean(uniform, supply, WAKE - 10e-9 - SPAN, WAKE - 10e-9) * 1e6)
+    emit("out_cm_v", float(nodes["common mode"][(uniform > PD_START - SPAN) & (uniform < PD_START)].mean()))
 
 
 BENCHES = {"conversion": conversion, "ac": ac, "stability": stability, "offset": offset,

@@ -8,8 +8,8 @@
 # -----------------------------------------------------------------------------
 # Total width and length in um, and fingers, as w, l and ng in ccii.sch. The
 # matched pairs M2 and M3, M4 and M5, M6 and M8, M7 and M9 must keep equal
-# finger widths and lengths. M10, M11 and the power-down switch M12 are drawn
-# as single fingers.
+# finger widths and lengths. M10, M11 and the power-down switches M12 and M13
+# are drawn as single fingers.
 
 set devices {
     M1    128   1     16
@@ -24,6 +24,7 @@ set devices {
     M10   5.25  0.3   1
     M11   4     1     1
     M12   5.25  0.13  1
+    M13   5.25  0.13  1
 }
 
 # capacitor sides in um, each drawn as four units of half the side
@@ -360,7 +361,7 @@ foreach letter {a b} device {M4 M5} {
 # -----------------------------------------------------------------------------
 # Transistors
 # -----------------------------------------------------------------------------
-# Only M10 and M12 keep the generator's gate bars. M1, M11 and the mirror go
+# Only M10, M12 and M13 keep the generator's gate bars. M1, M11 and the mirror go
 # without, because the generator leaves their stripe ends 0.15 um from the
 # bars (M2.b), and a Metal3 strap joins their top gate pads instead.
 
@@ -368,9 +369,11 @@ place pmos pmos $finger_width(M7) $gate_length(M7) $pmos_fingers 0 \
     [expr {$centre - $pmos_span / 2.0}] $row_pmos
 place m10 pmos $finger_width(M10) $gate_length(M10) $finger_count(M10) 1 \
     [expr {$edge_right(pmos) + $gap(rings)}] $row_pmos
-# M12 stands outside the span that centres the column
+# M12 and M13 stand outside the span that centres the column
 place m12 pmos $finger_width(M12) $gate_length(M12) $finger_count(M12) 1 \
     [expr {$edge_right(m10) + $gap(rings)}] $row_pmos
+place m13 pmos $finger_width(M13) $gate_length(M13) $finger_count(M13) 1 \
+    [expr {$edge_right(m12) + $gap(rings)}] $row_pmos
 
 # M11 sits on the bottom edge of the X and Z array to share its vss strap
 place mirror nmos $finger_width(M4) $gate_length(M4) $mirror_fingers 0 \
@@ -409,6 +412,7 @@ set bands(pmos) [split_bands pmos {vdd z x}]
 set bands(nmos) [split_bands nmos {vss x z}]
 set bands(m10)  $bands(pmos)
 set bands(m12)  $bands(pmos)
+set bands(m13)  $bands(pmos)
 set bands(m11)  [concat [lrange $bands(nmos) 0 2] pq [lrange $bands(nmos) 4 5]]
 set bands(pair) [split_bands pair {n1 d1 tail}]
 set bands(tail) [split_bands tail {tail vdd}]
@@ -425,7 +429,7 @@ straps pair   $owners(pair)   {S tail A n1 B d1} $bands(pair)
 straps tail   $owners(tail)   {S vdd D tail} $bands(tail)
 
 # each guard ring is tied to its sources at both ends of the source strap
-foreach {key net} {pmos vdd m10 vdd m12 vdd mirror vss nmos vss m11 vss pair tail tail vdd} {
+foreach {key net} {pmos vdd m10 vdd m12 vdd m13 vdd mirror vss nmos vss m11 vss pair tail tail vdd} {
     lassign [band $key $net] low high
     foreach x [list $edge_left($key) $edge_right($key)] {
         ring_tap $x $low $high
@@ -538,7 +542,7 @@ tie_dummies pmos $owners(pmos) {S vdd x x z z}
 # than the TopMetal1 space. TopMetal1 keeps 0.6 um from MIM edges (MIM.e),
 # so the n1 line enters C2 at the middle of a unit, well away from the gap.
 
-set resistor_left   [expr {max($edge_right(m12), $edge_right(m11)) + 0.26}]
+set resistor_left   [expr {max($edge_right(m13), $edge_right(m11)) + 0.26}]
 set caps_left(C1)   0.0
 set caps_left(C2)   [expr {$resistor_left + 5.04}]
 set caps_bottom(C2) [expr {$n1_mid - $unit(C2) / 2.0}]
@@ -679,16 +683,28 @@ rect metal2 [expr {[gate_x m10 0] - 0.1}] [expr {$m10_bar_low - 0.045}] [expr {$
 rect metal3 [expr {$pq_x - 0.25}] $low [expr {$pq_x + 0.25}] $high
 rect via2 [expr {$pq_x - 0.1}] [expr {$low + 0.06}] [expr {$pq_x + 0.1}] [expr {$high - 0.06}]
 lassign [band pmos vdd] vdd_low vdd_high
-rect metal3 [expr {$edge_right(pmos) - 0.4}] $vdd_low [expr {$edge_right(m12) - 0.3}] $vdd_high
+rect metal3 [expr {$edge_right(pmos) - 0.4}] $vdd_low [expr {$edge_right(m13) - 0.3}] $vdd_high
 foreach {key stripe} {m10 0 m12 1} {
     rect via2 [expr {[stripe_x $key $stripe] - 0.1}] [expr {$vdd_low + 0.06}] \
         [expr {[stripe_x $key $stripe] + 0.1}] [expr {$vdd_high - 0.06}]
 }
 
-# M12 pulls pq to vdd in power-down, from its left stripe beside M10's drain
-set m12_drain [stripe_x m12 0]
-rect metal3 [expr {$pq_x - 0.25}] $low [expr {$m12_drain + 0.25}] $high
-rect via2 [expr {$m12_drain - 0.1}] [expr {$low + 0.06}] [expr {$m12_drain + 0.1}] [expr {$high - 0.06}]
+# M12 pulls pq to vdd in power-down and M13 joins pg to pq, each from its
+# left stripe on the pq band beside M10's drain
+foreach key {m12 m13} {
+    set drain [stripe_x $key 0]
+    rect via2 [expr {$drain - 0.1}] [expr {$low + 0.06}] [expr {$drain + 0.1}] [expr {$high - 0.06}]
+}
+rect metal3 [expr {$pq_x - 0.25}] $low [expr {[stripe_x m13 0] + 0.25}] $high
+
+# M13's pg stripe reaches the PMOS gate strap, carried over M10 and M12
+lassign $pg_strap strap_low strap_high
+lassign [band m13 x] tap_low tap_high
+set pg_tap [stripe_x m13 1]
+rect metal3 [expr {$edge_right(pmos) - 0.4}] $strap_low [expr {$pg_tap + 0.3}] $strap_high
+rect metal3 [expr {$pg_tap - 0.25}] $tap_low [expr {$pg_tap + 0.25}] $tap_high
+rect via2 [expr {$pg_tap - 0.1}] [expr {$tap_low + 0.06}] [expr {$pg_tap + 0.1}] [expr {$tap_high - 0.06}]
+riser $pg_tap [expr {$tap_low + 0.06}] [expr {$strap_high - 0.06}] [list $tap_low $tap_high $strap_low $strap_high]
 
 set m11_drain [stripe_x m11 1]
 lassign [band m11 pq] m11_low m11_high
@@ -766,11 +782,13 @@ lassign $gate_band(m11) low high
 pin nbias metal3 [expr {[gate_x m11 0] - 0.3}] $low [expr {[gate_x m11 0] + 0.3}] $high
 lassign $gate_band(tail) low high
 pin pbias metal3 [expr {$centre - 0.5}] $low [expr {$centre + 0.5}] $high
-lassign [gate_pads m12] low high
-rect metal2 [expr {[gate_x m12 0] - 0.1}] [expr {$low - 0.5}] [expr {[gate_x m12 0] + 0.1}] $high
-lassign [bar_y m12] low high
-pin en metal2 [expr {[gate_x m12 0] - 0.15}] [expr {$low - 0.045}] [expr {[gate_x m12 0] + 0.15}] \
-    [expr {$edge_top(m12) + 0.6}]
+foreach {key name} {m12 en m13 en_delayed} {
+    lassign [gate_pads $key] low high
+    rect metal2 [expr {[gate_x $key 0] - 0.1}] [expr {$low - 0.5}] [expr {[gate_x $key 0] + 0.1}] $high
+    lassign [bar_y $key] low high
+    pin $name metal2 [expr {[gate_x $key 0] - 0.15}] [expr {$low - 0.045}] [expr {[gate_x $key 0] + 0.15}] \
+        [expr {$edge_top($key) + 0.6}]
+}
 pin vdd metal4 [expr {$vdd_x - 0.6}] $row_nmos [expr {$vdd_x + 0.6}] [expr {$row_nmos + 1.0}]
 pin vss metal4 [expr {$vss_drop - 0.3}] $row_pmos [expr {$vss_drop + 0.3}] [expr {$row_pmos + 1.0}]
 

@@ -17,6 +17,10 @@
 // Every parameter is read from the file named by +params=FILE, which
 // blovey.model_bench writes from the block simulations of one corner. A
 // missing file or parameter stops the run with $fatal.
+//
+// With en low the mixer is powered down: i_if and v_if are held at zero and
+// the pole restarts from zero when en rises. The circuit's wake-up time is
+// not modelled; the startup bench measures it on transistors.
 
 `timescale 1ps / 1fs
 
@@ -24,6 +28,7 @@ module blovey_model #(
     parameter real STEP_PS = 10.0            // fixed step, 1/500 of the IF pole's time constant at 1 GHz
 ) (
     input  logic clk,                        // one rising edge every STEP_PS
+    input  logic en,                         // high for operation
     input  real  v_emf,                      // differential source EMF, volts
     output real  v_port,                     // differential RF-port voltage, volts
     output real  i_if,                       // differential IF current into X, amperes
@@ -90,9 +95,15 @@ module blovey_model #(
 
     always @(posedge clk) begin
         v_port = divider * v_emf;
-        i_if   = gc_s * v_port + g3_s_per_v2 * v_port ** 3;
-        v_tia  = r1_ohm * i_if;
-        v_if   = v_if + pole_step * (v_tia - v_if);
+        if (en) begin
+            i_if  = gc_s * v_port + g3_s_per_v2 * v_port ** 3;
+            v_tia = r1_ohm * i_if;
+            v_if  = v_if + pole_step * (v_tia - v_if);
+        end else begin
+            i_if  = 0.0;
+            v_tia = 0.0;
+            v_if  = 0.0;
+        end
     end
 
 endmodule

@@ -24,14 +24,14 @@ xrsn  rcn  rf_n vss rppd w=4u l=0.886u b=0 m=1
 xquad rf_p rf_n lo_p lo_n qx_p qx_n vss switch_quad
 
 * current conveyors
-xcp   y cx_p cs_p ifp nbias pbias vdd vss en ccii
-xcn   y cx_n cs_n ifn nbias pbias vdd vss en ccii
+xcp   y cx_p cs_p ifp nbias pbias vdd vss en en_delayed ccii
+xcn   y cx_n cs_n ifn nbias pbias vdd vss en en_delayed ccii
 
 * transimpedance load with common-mode feedback
 xload ifp ifn cm_drive cm_centre nbias pbias vdd vss en if_load
 
 * bias bank
-xbias iref y nbias pbias vdd vss en bias
+xbias iref y nbias pbias vdd vss en en_delayed bias
 
 * estimated wire loads, dropped where extraction replaces them
 xw01  rcp       vss cparasitic c=5f

@@ -210,3 +210,24 @@ def test_garbled_parameter_file_stops_the_model(tmp_path, binary):
     path.write_text(path.read_text().replace("gc_s ", "gc_s x"))
     with pytest.raises(BenchError):
         model_bench.run_model(tmp_path, binary, path, -30)
+
+
+def test_power_down_holds_the_output_at_zero(tmp_path, binary):
+    time, _, port, output = model_bench.run_model(tmp_path, binary, parameters(tmp_path, VALUES), -30,
+                                                  power_down_ns=(80, 120))
+    down = (time > 80.5e-9) & (time < 119.5e-9)
+    assert np.all(output[down] == 0.0)
+    assert np.max(abs(port[down])) > 0
+    for span in [(40e-9, 80e-9), (160e-9, 200e-9)]:
+        running = (time >= span[0]) & (time < span[1])
+        assert np.max(abs(output[running])) > 1e-3
+
+
+def test_power_down_leaves_the_running_output_as_it_was(tmp_path, binary):
+    params = parameters(tmp_path, VALUES)
+    time, _, _, always = model_bench.run_model(tmp_path, binary, params, -30)
+    _, _, _, woken = model_bench.run_model(tmp_path, binary, params, -30, power_down_ns=(20, 40))
+    before = time < 20e-9
+    assert np.array_equal(always[before], woken[before])
+    settled = time > 120e-9
+    assert np.allclose(woken[settled], always[settled], atol=1e-9 + 1e-6 * np.max(abs(always)))

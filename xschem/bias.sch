@@ -15,6 +15,7 @@ C {devices/iopin.sym} -500 -510 0 0 {name=p4 lab=pbias}
 C {devices/iopin.sym} -500 -480 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -500 -450 0 0 {name=p6 lab=vss}
 C {devices/iopin.sym} -500 -420 0 0 {name=p7 lab=en}
+C {devices/iopin.sym} -500 -390 0 0 {name=p8 lab=en_delayed}
 T {reference} 0 -640 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -560 0 0 {name=M1 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -590 0 1 {name=l1 sig_type=std_logic lab=iref}
@@ -102,3 +103,44 @@ C {devices/lab_pin.sym} 1180 80 0 0 {name=l50 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 1220 110 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 80 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {iref held within 10 mV of vss at 20 uA} 1310 70 0 0 0.25 0.25 {}
+T {wake-up timer} 0 220 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M12 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l101 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l102 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l103 sig_type=std_logic lab=timer}
+C {devices/lab_pin.sym} 20 300 0 1 {name=l104 sig_type=std_logic lab=vdd}
+T {1/8 of the pbias diode, 2.5 uA into C4 once the bias runs} 110 290 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 410 0 1 {name=l105 sig_type=std_logic lab=timer}
+C {devices/lab_pin.sym} -20 440 0 0 {name=l106 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 20 470 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 440 0 1 {name=l108 sig_type=std_logic lab=vss}
+T {empties C4 while en is low} 110 430 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 270 0 1 {name=l109 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 300 0 0 {name=l110 sig_type=std_logic lab=timer}
+C {devices/lab_pin.sym} 620 330 0 1 {name=l111 sig_type=std_logic lab=late_b}
+C {devices/lab_pin.sym} 620 300 0 1 {name=l112 sig_type=std_logic lab=vdd}
+T {squares the C4 ramp} 710 290 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 440 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 410 0 1 {name=l113 sig_type=std_logic lab=late_b}
+C {devices/lab_pin.sym} 580 440 0 0 {name=l114 sig_type=std_logic lab=timer}
+C {devices/lab_pin.sym} 620 470 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 440 0 1 {name=l116 sig_type=std_logic lab=vss}
+T {half the PMOS width} 710 430 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 270 0 1 {name=l117 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l118 sig_type=std_logic lab=late_b}
+C {devices/lab_pin.sym} 1220 330 0 1 {name=l119 sig_type=std_logic lab=en_delayed}
+C {devices/lab_pin.sym} 1220 300 0 1 {name=l120 sig_type=std_logic lab=vdd}
+T {drives both CCII bypass gates} 1310 290 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 440 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 410 0 1 {name=l121 sig_type=std_logic lab=en_delayed}
+C {devices/lab_pin.sym} 1180 440 0 0 {name=l122 sig_type=std_logic lab=late_b}
+C {devices/lab_pin.sym} 1220 470 0 1 {name=l123 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 440 0 1 {name=l124 sig_type=std_logic lab=vss}
+T {half the PMOS width} 1310 430 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1820 300 0 0 {name=C4 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 270 0 0 {name=l140 sig_type=std_logic lab=timer}
+C {devices/lab_pin.sym} 1820 330 0 0 {name=l141 sig_type=std_logic lab=vss}
+T {0.2 pF: en_delayed about 50 ns after pbias settles} 1930 290 0 0 0.25 0.25 {}

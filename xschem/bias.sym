@@ -31,3 +31,6 @@ T {vss} 5 40 0 0 0.2 0.2 {}
 L 4 -40 60 -40 80 {}
 B 5 -42.5 77.5 -37.5 82.5 {name=en dir=inout}
 T {en} -35 40 0 0 0.2 0.2 {}
+L 4 40 60 40 80 {}
+B 5 37.5 77.5 42.5 82.5 {name=en_delayed dir=inout}
+T {en_delayed} 45 40 0 0 0.2 0.2 {}

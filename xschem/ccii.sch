@@ -17,6 +17,7 @@ C {devices/iopin.sym} -340 -450 0 0 {name=p6 lab=pbias}
 C {devices/iopin.sym} -340 -420 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -340 -390 0 0 {name=p8 lab=vss}
 C {devices/iopin.sym} -340 -360 0 0 {name=p9 lab=en}
+C {devices/iopin.sym} -340 -330 0 0 {name=p10 lab=en_delayed}
 T {input pair and tail} 0 -640 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -560 0 0 {name=M1 l=1u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 -590 0 1 {name=l1 sig_type=std_logic lab=vdd}
@@ -111,3 +112,9 @@ C {devices/lab_pin.sym} 1580 -80 0 0 {name=l54 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1620 -50 0 1 {name=l55 sig_type=std_logic lab=pq}
 C {devices/lab_pin.sym} 1620 -80 0 1 {name=l56 sig_type=std_logic lab=vdd}
 T {pq to vdd when off, so pg follows and M7, M9 carry no current. M10's finger, to share its straps} 1660 -90 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 60 0 0 {name=M13 l=0.13u w=5.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l57 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1580 60 0 0 {name=l58 sig_type=std_logic lab=en_delayed}
+C {devices/lab_pin.sym} 1620 90 0 1 {name=l59 sig_type=std_logic lab=pq}
+C {devices/lab_pin.sym} 1620 60 0 1 {name=l60 sig_type=std_logic lab=vdd}
+T {bypasses R1 in power-down and for the first 100 ns of wake-up, so pg does not relax through R1 from vdd. M10's finger} 1660 50 0 0 0.25 0.25 {}

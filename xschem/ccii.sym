@@ -37,3 +37,6 @@ T {vss} 5 80 0 0 0.2 0.2 {}
 L 4 -40 100 -40 120 {}
 B 5 -42.5 117.5 -37.5 122.5 {name=en dir=inout}
 T {en} -35 80 0 0 0.2 0.2 {}
+L 4 40 100 40 120 {}
+B 5 37.5 117.5 42.5 122.5 {name=en_delayed dir=inout}
+T {en_delayed} 45 80 0 0 0.2 0.2 {}
