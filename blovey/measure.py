@@ -107,12 +107,21 @@ def supply_power(time, current, volts, start, stop):
 
 
 def period_means(time, values, period, start, stop):
-    """Average of each whole period between start and stop."""
+    """Average of each whole period between start and stop, each taken over
+    the samples that window() gives for it."""
     count = int(math.floor((stop - start) / period + 1e-9))
     if count < 1:
         raise MeasureError("no whole period in the window")
-    return np.array([mean(time, values, start + n * period, start + (n + 1) * period)
-                     for n in range(count)])
+    window(time, values, start, start + count * period)
+    time = np.asarray(time, dtype=float)
+    step = (time[-1] - time[0]) / (len(time) - 1)
+    edges = start + period * np.arange(count + 1)
+    firsts = np.rint((edges[:-1] - time[0]) / step).astype(int)
+    counts = np.rint(period / step * np.ones(count)).astype(int)
+    if np.any(firsts + counts > len(time)) or np.any(counts < 1):
+        raise MeasureError("window runs past the end of the record")
+    sums = np.concatenate(([0.0], np.cumsum(np.asarray(values, dtype=float))))
+    return (sums[firsts + counts] - sums[firsts]) / counts
 
 
 def settling_time(time, values, start, final, tolerance):

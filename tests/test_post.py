@@ -159,7 +159,8 @@ def test_stability_missing_run_fails(tmp_path):
 # Startup
 # -----------------------------------------------------------------------------
 
-def startup_record(folder, tau_p, tau_n, shift=0.06, gate_tau=0.0, drop=None):
+def startup_record(folder, tau_p, tau_n, shift=0.06, gate_tau=0.0, drop=None, wake_tau=None):
+    """Supply ramp, LO start, power-down and wake-up; each node wakes with its wake_tau (5 ns else)."""
     time = np.arange(0, round(post.RUN_END / 1e-12) + 1) * 1e-12
     after = np.maximum(time - post.LO_START, 0)
     ripple = 0.02 * np.sin(2 * math.pi * post.LO_HZ * time) * (time > post.LO_START)
@@ -168,13 +169,29 @@ def startup_record(folder, tau_p, tau_n, shift=0.06, gate_tau=0.0, drop=None):
     x_p = 0.25 * ramp + 0.05 * idle * (time > post.RAMP_END) + shift * (1 - np.exp(-after / tau_p)) + ripple
     x_n = 0.25 * ramp + 0.05 * idle * (time > post.RAMP_END) + shift * (1 - np.exp(-after / tau_n)) + ripple
     vectors = {
-        "time": time, "v(ifp)": 0.6 * ramp, "v(ifn)": 0.6 * ramp, "v(xdut.x_p)": x_p, "v(xdut.x_n)": x_n,
+        "v(ifp)": 0.6 * ramp, "v(ifn)": 0.6 * ramp, "v(xdut.x_p)": x_p, "v(xdut.x_n)": x_n,
         "v(xdut.lo_p)": 0.8 * ramp, "v(xdut.lo_n)": 0.8 * ramp + 0.3 * (time > post.LO_START),
         "i(vdd)": -1e-3 * ramp, "v(xdut.xcore.xcp.pg)": 0.7 * ramp,
         "v(xdut.xcore.xcn.pg)": 0.7 * ramp - 0.05 * np.exp(-np.maximum(time - post.RAMP_END, 0) / gate_tau)
         * (time > post.RAMP_END) if gate_tau else 0.7 * ramp,
         "v(xdut.xcore.y)": 0.25 * ramp, "v(xdut.xcore.nbias)": 0.5 * ramp, "v(xdut.pbias)": 0.7 * ramp,
         "v(xdut.xlo.gate_bias)": 0.6 * ramp}
+
+    # en low: every node at 0 and 0.5 uA from the supply; en high: back to the running value
+    down = (time >= post.PD_START) & (time < post.WAKE)
+    woken = time >= post.WAKE
+    since = np.maximum(time - post.WAKE, 0)
+    for name, values in vectors.items():
+        if name == "i(vdd)":
+            values[down] = -0.5e-6
+            continue
+        final = values[-1] - ripple[-1] if name in ("v(xdut.x_p)", "v(xdut.x_n)") else values[-1]
+        tau = (wake_tau or {}).get(name, 5e-9)
+        values[down] = 0.0
+        values[woken] = final * (1 - np.exp(-since[woken] / tau)) + \
+            (ripple[woken] if name in ("v(xdut.x_p)", "v(xdut.x_n)") else 0.0)
+    vectors["v(xdut.lo_n)"][woken] = 1.2
+    vectors = {"time": time, **vectors}
     vectors.pop(drop, None)
     write(folder / "startup.raw", "Transient Analysis", vectors)
 
@@ -235,3 +252,20 @@ def test_noise_weights_load_and_z_copies(tmp_path, capsys):
 def test_noise_without_source_fails(tmp_path):
     noise_record(tmp_path, {"n.xdut.xload.xr1.nr1": 1.0})
     assert post.main(["noise", "--dir", str(tmp_path)]) == 1
+
+
+def test_startup_wake_up_is_the_slowest_node(tmp_path, capsys):
+    slow = {"v(xdut.xcore.xcn.pg)": 30e-9}
+    startup_record(tmp_path, 5e-9, 5e-9, wake_tau=slow)
+    assert post.main(["startup", "--dir", str(tmp_path)]) == 0
+    values = figures(capsys)
+    assert values["wake_ns"][0] == pytest.approx(30 * math.log(0.7 / 0.010), abs=0.5)
+    assert values["pd_ua"][0] == pytest.approx(0.5, rel=1e-6)
+    assert values["gate_peak_v"][0] == pytest.approx(1.1, abs=1e-6)
+    assert values["gate_peak_pd_v"][0] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_startup_slow_wake_up_drift_is_seen(tmp_path, capsys):
+    startup_record(tmp_path, 5e-9, 5e-9, wake_tau={"v(xdut.x_p)": 400e-9})
+    assert post.main(["startup", "--dir", str(tmp_path)]) == 0
+    assert figures(capsys)["end_drift_mv"][0] > 0.5
