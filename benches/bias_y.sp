@@ -5,9 +5,9 @@
 * Bias bank, enabled
 * -----------------------------------------------------------------------------
 * The Y node drives only gates in the mixer, so it carries no load here.
-* pbias and nbias rest on their own diodes.
+* pbias and nbias rest on their own diodes, and en_delayed is left open.
 
-xdut  iref y nbias pbias vdd 0 vdd bias
+xdut  iref y nbias pbias vdd 0 vdd en_delayed bias
 vdd   vdd 0 {vdd}
 iref  vdd iref 20u
 

@@ -20,12 +20,19 @@ set devices {
     M9    pmos  1     0.13  1
     M10   nmos  1     0.13  1
     M11   nmos  2     0.13  1
+    M12   pmos  1     1     1
+    M13   nmos  0.5   0.13  1
+    M14   pmos  1     0.13  1
+    M15   nmos  0.5   0.13  1
+    M16   pmos  2     0.13  1
+    M17   nmos  1     0.13  1
 }
 
 # capacitor side in um and units a side, resistor width and length in um
 set capacitor(C1) {36 2}
 set capacitor(C2) {18 1}
 set capacitor(C3) {18 1}
+set capacitor(C4) {11.5 1}
 set resistor(R1)  {1 46.2}
 
 # Stripe order of the two mirror arrays, one letter a stripe: S is a source,
@@ -285,9 +292,10 @@ foreach key {nmos pmos} {
 # Floorplan
 # -----------------------------------------------------------------------------
 # R1 lies along the bottom edge. Above it the row of transistors, from the
-# left: the NMOS mirror array, M5, the power-down switches and the PMOS
-# mirror array. Seven Metal3 tracks run above the row, and the capacitors
-# sit above them, C2 under C3 on the left and C1 on the right.
+# left: the NMOS mirror array, M5, the power-down switches, the PMOS mirror
+# array and the wake-up timer. Seven Metal3 tracks run above the row, and
+# the capacitors sit above them, C2 under C3 on the left, then C1, and C4
+# above the timer.
 
 set gap(r1)     1.5
 set gap(caps)   3.4
@@ -305,6 +313,13 @@ foreach net $track_order {
 }
 set caps_base [expr {$row_top + 7.0}]
 
+# The timer's own nets stay right of the PMOS array, so they reuse the
+# heights of tracks that end before it.
+set track_y(timer)      $track_y(iref)
+set track_y(late_b)     $track_y(en)
+set track_y(en_delayed) $track_y(nbias)
+set timer_tracks {timer late_b en_delayed}
+
 # -----------------------------------------------------------------------------
 # Transistors
 # -----------------------------------------------------------------------------
@@ -313,7 +328,8 @@ set caps_base [expr {$row_top + 7.0}]
 # Metal2 on their stripes at all.
 
 # Gaps before each outline leave room for the drain vias of the switches
-# and keep the PMOS wells clear of the NMOS rings.
+# and keep the PMOS wells clear of the NMOS rings. M12 stands 2 um off the
+# PMOS array, so its drain via clears the array's vdd riser.
 set x 0.0
 foreach {key name space vias} {
     nmos  M1   0.0  {viasrc 80 viadrn 80}
@@ -324,6 +340,12 @@ foreach {key name space vias} {
     m7    M7   1.4  {viasrc 0 viadrn 0}
     m9    M9   1.2  {viasrc 0 viadrn 0}
     pmos  M3   0.8  {viasrc 80 viadrn 80}
+    m12   M12  2.0  {viasrc 0 viadrn 0}
+    m14   M14  1.2  {viasrc 0 viadrn 0}
+    m16   M16  1.2  {viasrc 0 viadrn 0}
+    m13   M13  1.4  {viasrc 0 viadrn 0}
+    m15   M15  1.2  {viasrc 0 viadrn 0}
+    m17   M17  1.2  {viasrc 0 viadrn 0}
 } {
     set type [lindex $devices [expr {[lsearch $devices $name] + 1}]]
     set fingers $finger_count($name)
@@ -338,10 +360,13 @@ foreach {key name space vias} {
 # Metal1 along the ring tops joins the NMOS rings on vss and the PMOS rings
 # on vdd
 rect metal1 $edge_left(nmos) [expr {$row_top - 0.08}] $edge_right(m8) [expr {$row_top + 0.08}]
-rect metal1 $edge_left(m7) [expr {$row_top - 0.08}] $edge_right(pmos) [expr {$row_top + 0.08}]
+rect metal1 $edge_left(m7) [expr {$row_top - 0.08}] $edge_right(m16) [expr {$row_top + 0.08}]
+rect metal1 $edge_left(m13) [expr {$row_top - 0.08}] $edge_right(m17) [expr {$row_top + 0.08}]
 
-# the wells of M7 and M9 would stand closer than NW.b, so one well joins them
+# the wells of M7 and M9, and of M12, M14 and M16, would stand closer than
+# NW.b, so one well joins each group
 rect nwell $edge_right(m7) [expr {$edge_bottom(m7) - 0.46}] $edge_left(m9) [expr {$row_top + 0.46}]
+rect nwell $edge_right(m12) [expr {$edge_bottom(m14) - 0.46}] $edge_left(m16) [expr {$row_top + 0.46}]
 
 # -----------------------------------------------------------------------------
 # Mirror arrays
@@ -397,6 +422,32 @@ foreach {key drain gate} {
 }
 
 # -----------------------------------------------------------------------------
+# Wake-up timer
+# -----------------------------------------------------------------------------
+# M12 takes its gate from the pbias track next to the PMOS array. The PMOS
+# rings reach vdd along the ring tops. The NMOS rings have no neighbour on
+# vss, so a tap on M17's right side rises to the vss track.
+
+foreach {key drain gate} {
+    m12  timer       pbias
+    m14  late_b      timer
+    m16  en_delayed  late_b
+    m13  timer       en_b
+    m15  late_b      timer
+    m17  en_delayed  late_b
+} {
+    ring_source $key 1 right
+    drain_exit $key $drain
+    gate_exit $key 0 $gate
+    bottom_stub $key
+}
+
+set low  [expr {[middle_y m17] - 0.4}]
+set high [expr {[middle_y m17] + 0.4}]
+ring_tap $edge_right(m17) $low $high
+band_exit $edge_right(m17) $low $high vss
+
+# -----------------------------------------------------------------------------
 # R1
 # -----------------------------------------------------------------------------
 # R1 is turned on its side with its y head under the PMOS array's y stripe.
@@ -430,7 +481,7 @@ rect metal1 [expr {$tie_x - 0.15}] [expr {$r1_height - 0.08}] \
 # Each capacitor is an array of units whose Metal5 bottom plates abut, and
 # one TopMetal1 sheet joins the top plates.
 
-foreach key {C2 C3 C1} {
+foreach key {C2 C3 C1 C4} {
     lassign $capacitor($key) side count
     set unit_side($key) [expr {double($side) / $count}]
     set unit($key)      [expr {$unit_side($key) + 1.2}]
@@ -441,6 +492,8 @@ foreach key {C2 C3 C1} {
              set caps_bottom(C3) [expr {$caps_top(C2) + $gap(plates)}] }
         C1 { set caps_left(C1) [expr {$caps_right(C2) + $gap(caps)}]
              set caps_bottom(C1) $caps_base }
+        C4 { set caps_left(C4) [expr {$caps_right(C1) + $gap(plates)}]
+             set caps_bottom(C4) $caps_base }
     }
     for {set column 0} {$column < $count} {incr column} {
         for {set row 0} {$row < $count} {incr row} {
@@ -475,6 +528,13 @@ rect metal6 [expr {$caps_right(C3) - 1.8}] [expr {$c3_y - 0.82}] [expr {$via_x +
 track_drop nbias $c3_x [expr {$c3_y + 0.25}]
 rect metal5 $caps_right(C3) [expr {$caps_bottom(C3) + 10.0}] $caps_left(C1) [expr {$caps_top(C1) - 0.2}]
 
+# C4's bottom plate joins C1's across the gap. Its top plate drops on the
+# line of M13's drain riser, because the other risers under C4 carry
+# late_b and en_delayed up past the timer track.
+rect metal5 $caps_right(C1) [expr {$caps_bottom(C4) + 1.0}] $caps_left(C4) [expr {$caps_top(C4) - 1.0}]
+set x [expr {$edge_left(m13) - 0.6}]
+track_drop timer $x [expr {[top_plate C4 $x] + 0.25}]
+
 # -----------------------------------------------------------------------------
 # y: the PMOS array's y band, R1 and C1
 # -----------------------------------------------------------------------------
@@ -486,7 +546,7 @@ riser $y_x [expr {$r1_middle - 0.25}] [expr {[top_plate C1 $y_x] + 0.25}] $band(
 # Tracks
 # -----------------------------------------------------------------------------
 
-foreach net $track_order {
+foreach net [concat $track_order $timer_tracks] {
     set xs [lsort -real $track_span($net)]
     rect metal3 [expr {[lindex $xs 0] - 0.35}] [expr {$track_y($net) - 0.2}] \
         [expr {[lindex $xs end] + 0.35}] [expr {$track_y($net) + 0.2}]
@@ -496,7 +556,7 @@ foreach net $track_order {
 # Ports
 # -----------------------------------------------------------------------------
 
-foreach net {iref en nbias pbias vss vdd} {
+foreach net {iref en en_delayed nbias pbias vss vdd} {
     set x [lindex [lsort -real $track_span($net)] 0]
     pin $net metal3 [expr {$x - 0.3}] [expr {$track_y($net) - 0.2}] [expr {$x + 0.3}] [expr {$track_y($net) + 0.2}]
 }
