@@ -142,36 +142,6 @@ C {devices/lab_pin.sym} 40 350 0 1 {name=l77 sig_type=std_logic lab=y_copy}
 C {devices/lab_pin.sym} 40 410 0 1 {name=l78 sig_type=std_logic lab=vss}
 T {3.1 kohm, 80 uA gives V_Y} 100 370 0 0 0.25 0.25 {}
 T {wire loads} 1000 100 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 220 0 0 {name=C31 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1000 190 0 1 {name=l79 sig_type=std_logic lab=input_p}
-C {devices/lab_pin.sym} 1000 250 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1160 220 0 0 {name=C32 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1160 190 0 1 {name=l81 sig_type=std_logic lab=stage1_p}
-C {devices/lab_pin.sym} 1160 250 0 1 {name=l82 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1320 220 0 0 {name=C33 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1320 190 0 1 {name=l83 sig_type=std_logic lab=stage2_p}
-C {devices/lab_pin.sym} 1320 250 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1480 220 0 0 {name=C34 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1480 190 0 1 {name=l85 sig_type=std_logic lab=drive_p}
-C {devices/lab_pin.sym} 1480 250 0 1 {name=l86 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1640 220 0 0 {name=C35 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1640 190 0 1 {name=l87 sig_type=std_logic lab=input_n}
-C {devices/lab_pin.sym} 1640 250 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 380 0 0 {name=C36 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1000 350 0 1 {name=l89 sig_type=std_logic lab=stage1_n}
-C {devices/lab_pin.sym} 1000 410 0 1 {name=l90 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1160 380 0 0 {name=C37 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1160 350 0 1 {name=l91 sig_type=std_logic lab=stage2_n}
-C {devices/lab_pin.sym} 1160 410 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1320 380 0 0 {name=C38 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1320 350 0 1 {name=l93 sig_type=std_logic lab=drive_n}
-C {devices/lab_pin.sym} 1320 410 0 1 {name=l94 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1480 380 0 0 {name=C39 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1480 350 0 1 {name=l95 sig_type=std_logic lab=gate_bias}
-C {devices/lab_pin.sym} 1480 410 0 1 {name=l96 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1640 380 0 0 {name=C40 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1640 350 0 1 {name=l97 sig_type=std_logic lab=y_copy}
-C {devices/lab_pin.sym} 1640 410 0 1 {name=l98 sig_type=std_logic lab=vss}
 T {stage 1 trip replica} 0 500 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 620 0 0 {name=M3 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 590 0 1 {name=l99 sig_type=std_logic lab=vdd}
@@ -185,9 +155,6 @@ C {devices/lab_pin.sym} 400 740 0 0 {name=l104 sig_type=std_logic lab=trip}
 C {devices/lab_pin.sym} 440 770 0 1 {name=l105 sig_type=std_logic lab=trip_foot}
 C {devices/lab_pin.sym} 440 740 0 1 {name=l106 sig_type=std_logic lab=vss}
 T {1.55 um finger: trip 4 mV low, stage 2 rests low} 480 730 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1160 540 0 0 {name=C41 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1160 510 0 1 {name=l107 sig_type=std_logic lab=trip}
-C {devices/lab_pin.sym} 1160 570 0 1 {name=l108 sig_type=std_logic lab=vss}
 T {LO-absent detector} 0 880 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 40 1000 0 0 {name=C13 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 40 970 0 1 {name=lC13a sig_type=std_logic lab=sense_p}
@@ -247,18 +214,6 @@ C {devices/lab_pin.sym} 1120 1140 0 0 {name=lM28b sig_type=std_logic lab=idle}
 C {devices/lab_pin.sym} 1160 1170 0 1 {name=lM28c sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1160 1140 0 1 {name=lM28d sig_type=std_logic lab=vss}
 T {holds stage 2 low, drive_n rests high} 1200 1130 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1320 540 0 0 {name=C42 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1320 510 0 1 {name=lC42a sig_type=std_logic lab=sense_p}
-C {devices/lab_pin.sym} 1320 570 0 1 {name=lC42b sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1480 540 0 0 {name=C43 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1480 510 0 1 {name=lC43a sig_type=std_logic lab=sense_n}
-C {devices/lab_pin.sym} 1480 570 0 1 {name=lC43b sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1640 540 0 0 {name=C44 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1640 510 0 1 {name=lC44a sig_type=std_logic lab=sense_ref}
-C {devices/lab_pin.sym} 1640 570 0 1 {name=lC44b sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 540 0 0 {name=C45 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1000 510 0 1 {name=lC45a sig_type=std_logic lab=idle}
-C {devices/lab_pin.sym} 1000 570 0 1 {name=lC45b sig_type=std_logic lab=vss}
 T {power-down} 780 500 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -660 0 0 {name=M19 l=0.13u w=15u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 -690 0 1 {name=l201 sig_type=std_logic lab=foot_p}
