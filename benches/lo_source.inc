@@ -26,3 +26,16 @@ vlon  losn 0 pwl(0 0
 rlop  losp lop 50
 rlon  losn lon 50
 .ends lo_source
+
+* The same LO held at 0 V from stop to restart. Both times must fall on whole
+* LO periods after delay, where each phase passes through 0 V, so that the
+* gating cuts no edge.
+.subckt lo_source_gated lop lon delay=0 stop=0 restart=0
+xlo   ungated_p ungated_n lo_source delay={delay}
+rloadp ungated_p 0 1g
+rloadn ungated_n 0 1g
+bgatep gatedp 0 v = (time < {stop} || time >= {restart} ? 1 : 0) * v(ungated_p)
+bgaten gatedn 0 v = (time < {stop} || time >= {restart} ? 1 : 0) * v(ungated_n)
+rlop  gatedp lop 50
+rlon  gatedn lon 50
+.ends lo_source_gated

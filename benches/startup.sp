@@ -20,8 +20,10 @@ cload ifp ifn 0.5p
 rsrcp rfp 0 50
 rsrcn rfn 0 50
 
-* LO at exactly 5.5 GHz, starting mid-edge at its own average
-xlosrc lop lon lo_source delay=500n
+* LO at exactly 5.5 GHz, starting mid-edge at its own average. It stops
+* while en is low, so that the power-down current is read without the LO,
+* and runs again 40 ns before en rises.
+xlosrc lop lon lo_source_gated delay=500n stop={pd_start} restart={wake - 40n}
 
 * self-biased nodes: quasi-floating gates, y and the bias lines, gate bias
 .save v(ifp) v(ifn) v(xdut.x_p) v(xdut.x_n) v(xdut.lo_p) v(xdut.lo_n) i(vdd)
@@ -34,7 +36,8 @@ xlosrc lop lon lo_source delay=500n
 * span with the LO running; at tt it left the settling time within 0.01 ns
 * and moved the gate peak by 1 mV against the same run at reltol 1e-4
 * (doc/design_notes.rst 4.6). The LO runs for 200 ns, ten times its
-* settling time at every locked corner (4.9).
+* settling time at every locked corner (4.9), before en falls for 300 ns.
+* The run ends 400 ns after en rises.
 .control
 set num_threads=1
 set filetype=binary

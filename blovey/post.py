@@ -36,11 +36,13 @@ SOURCE_RESISTORS = {"rsrcp", "rsrcn"}
 OUTPUT_SIDE = re.compile(r"\.xload\.|\.xc[pn]\.xm[89]\.", re.IGNORECASE)
 OUTPUT_WEIGHT = (math.pi / 2) ** 2
 
-# startup timing: supply ramp, LO start, then en low with the reference off,
-# and en high again with the reference on 10 ns before it
+# startup timing: supply ramp, LO start, then en low with the reference and
+# the LO off, and en high again with the LO back 40 ns and the reference
+# 10 ns before it
 RAMP_END = 100e-9
 LO_START = 500e-9
 PD_START = 700e-9
+LO_RESTART = 960e-9
 WAKE = 1000e-9
 RUN_END = 1400e-9
 SETTLE_BAND = 0.010
@@ -188,7 +190,7 @@ def startup(folder):
 
     nodes = {"common mode": (resampled("v(ifp)") + resampled("v(ifn)")) / 2}
     nodes.update((label, resampled(net)) for label, net in SETTLE_NODES.items())
-    idle_settle, lo_settle, wake, end_drift = 0.0, 0.0, 0.0, 0.0
+    idle_settle, lo_settle, wake, end_drift, wake_drift = 0.0, 0.0, 0.0, 0.0, 0.0
     slowest = ("", -1.0)
     slowest_wake = ("", -1.0)
     for label, values in nodes.items():
@@ -204,7 +206,7 @@ def startup(folder):
             slowest = (label, max(node_settle, node_lo))
         node_wake, drift = lo_settling(values, WAKE, RUN_END)
         wake = max(wake, node_wake)
-        end_drift = max(end_drift, drift)
+        wake_drift = max(wake_drift, drift)
         if node_wake > slowest_wake[1]:
             slowest_wake = (label, node_wake)
     emit("settle_ns", max(idle_settle, lo_settle) * 1e9)
@@ -212,6 +214,7 @@ def startup(folder):
     emit("lo_settle_ns", lo_settle * 1e9)
     emit("wake_ns", wake * 1e9)
     emit("end_drift_mv", end_drift * 1e3)
+    emit("wake_end_drift_mv", wake_drift * 1e3)
     print(f"startup: slowest node is {slowest[0]}, after wake-up {slowest_wake[0]}", file=sys.stderr)
 
     gates = np.maximum(resampled("v(xdut.lo_p)"), resampled("v(xdut.lo_n)"))
@@ -219,7 +222,7 @@ def startup(folder):
     emit("gate_peak_pd_v", float(gates[uniform >= PD_START].max()))
     supply = -resampled("i(vdd)")
     emit("idle_ma", measure.mean(uniform, supply, LO_START - SPAN, LO_START) * 1e3)
-    emit("pd_ua", measure.mean(uniform, supply, WAKE - 10e-9 - SPAN, WAKE - 10e-9) * 1e6)
+    emit("pd_ua", measure.mean(uniform, supply, LO_RESTART - 10e-9 - SPAN, LO_RESTART - 10e-9) * 1e6)
     emit("out_cm_v", float(nodes["common mode"][(uniform > PD_START - SPAN) & (uniform < PD_START)].mean()))
 
 

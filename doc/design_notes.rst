@@ -218,6 +218,43 @@ corner.
    ss_cold_lowrc (11.77 dB), and the power at tt to 6.98 mW, in the same
    runs. The gate-bias recovery time constant fell from 2.7 ns to 1.2 ns.
 
+2.14 Stage-1 footers for power-down stalled the chain
+   The power-down pin stops each chain with a footer under the stage-1 NMOS
+   and a small pull-up on its output. At twice the stage-1 NMOS width the
+   footer left 0.047 V of gate swing at ss_cold (lo_swing block bench on the
+   schematic, against 0.70 V without it), as 2.12 found for the idle state.
+   The footers are now four times the stage-1 NMOS (30 um) and the replica's
+   four times M4, which gave 0.81 V there.
+
+2.15 Drawn LO buffer stalls at ss and 1.08 V (three attempts, not fixed)
+   Drawn, the stage nodes carry 15 to 25 fF of wiring each (stage2_p 24.7,
+   stage1_p 21.6, drive_p 19.1, input_p 15.5 fF), mostly between the finger
+   stripes of the devices themselves and their gate bars, against the 5 fF
+   that the schematic carried. The extracted cell swings the gate by 0.021 V
+   at ss_cold (signoff run signoff/lo_buffer.toml), and the mixer with it in
+   place converted at -16.6 dB at ss_cold and 0.65 dB at ss, 85 C, 1.08 V
+   (conversion bench, signoff sim with the drawn LO buffer). Stage 1 swings
+   0.23 to 0.95 V, but stage 2 cannot pull its output up within the half
+   period and stays below 0.37 V, so the last stage rests high. The attempts
+   below used the schematic with the extracted loads added on the four
+   stage nodes, in the lo_swing bench at ss_cold.
+
+   ==  ===========================================================  ==============
+   no  change                                                       gate swing
+   ==  ===========================================================  ==============
+   1   every stage scaled by 1.5 to 2, or stage 3 scaled down       0.009 to 0.08 V
+   2   stage-2 ratio 2.0 to 3.5 against stage 1's 2.0               0.025 to 0.03 V
+   3   stage 2 AC coupled (0.15 pF) and biased at its own trip by   0.18 to 0.24 V
+       a replica through 10 kohm
+   ==  ===========================================================  ==============
+
+   With the input coupled and biased, stage 2 still gained only 0.5 at
+   5.5 GHz (0.26 V out for 0.51 V in), so an inverter chain of this kind
+   cannot drive the quad at ss and 1.08 V with drawn wiring. The mixer's
+   benches keep the LO buffer's schematic, which no longer carries wire
+   loads, and both the block row and the mixer with the drawn cell stay in
+   signoff/pending.
+
 3. IF load and bias
 -------------------
 
@@ -418,6 +455,33 @@ corner.
    between the finger stripes (n1 to tail and n1 to vss). The follower loop
    keeps 69 degrees or more at the locked corners with it (stability bench,
    extracted CCII).
+
+5.8 Power-down switch moved the CCII column
+   M12 first entered the span that centres the CCII column, which shifted
+   the PMOS row against the risers and joined pq to x and pg to vss in LVS.
+   M12 and M13 now stand outside that span, beside M10.
+
+5.9 Vias under 0.2 um write no cut
+   In the IF load every Metal4 riser onto a 0.3 um Metal3 line was open (30
+   nets in the layout against 18), and in the LO buffer resistor heads and
+   gates were open. Magic writes a cut only where 0.19 um and a 5 nm border
+   fit, so every via area is now at least 0.2 um on a side.
+
+5.10 Generator Metal2 beside small gate pads (M2.b, M2.d)
+   For fingers of 0.5 um and less the generator puts Metal2 stripes 0.12 um
+   from the gate pads, and single-finger gate bars fall under the Metal2
+   minimum area. Such devices are drawn without Metal2 on their stripes, with
+   the script's own Via1 and Metal2, and single gate bars get a Metal2 stub.
+
+5.11 Neighbouring wells of one net (NW.b)
+   Wells of vdd devices 1.2 um apart at their rings came within 0.28 um of
+   each other (bias) and 0.5 um (LO buffer). One NWell is painted across the
+   gap.
+
+5.12 Timer nets joined by a capacitor drop
+   C4's top-plate drop in the bias cell first landed on the late_b riser and
+   LVS merged timer with late_b. The drop now runs on the line of M13's drain
+   riser, which is on the timer net.
 
 6. Crossings
 ------------
@@ -773,3 +837,40 @@ The model bench keeps its 400 ns run with the window from 240 to 400 ns,
 now within 0.13 dB of the settled products at tt, ss_cold and ff_hot. The
 aim of 30 minutes stays listed in signoff/pending with the figure of 35.2
 minutes.
+
+10. Power-down
+--------------
+
+10.1 Quasi-floating gates relaxing from vdd at wake-up
+   In power-down each CCII's pq is pulled to vdd (M12), so pg follows it
+   through R1 and the X and Z devices carry no current. Left to R1 alone,
+   pg came back from vdd with the 80 to 110 ns modes of 4.8, and wake-up
+   took 345.6 ns at tt (startup bench, schematic, attempt 1 below).
+
+   ==  ============================================================  ===================================
+   no  change                                                        wake-up
+   ==  ============================================================  ===================================
+   1   no bypass                                                     345.6 ns at tt
+   2   PMOS bypass (M13) from pg to pq while en is low and for       316 ns at tt, 358 ns at ss_cold
+       about 70 ns after it rises, timed by 2.5 uA from the bias     (schematic); 282.6 to 364.9 ns
+       into 0.2 pF                                                   over the five corners (su5 runs)
+   3   timer at 0.4 pF and the CMFB output held at nbias until it    worse: pg 28 mV off its final value
+       fires                                                         350 ns after en at tt
+   4   NMOS bypass driven by the complement of the timer             worse: pg 41 mV off at tt,
+                                                                     0.12 V off pq at release at ss_cold
+   ==  ============================================================  ===================================
+
+   The PMOS bypass loses its drive as pq falls to its operating point (0.47
+   to 0.64 V), because its well sits at vdd, and an NMOS one is as weak
+   there at ss_cold. Released while the bias lines are still settling, pg
+   then relaxes through R1 again, and the IF common mode also recovers
+   slowly from the output resting at vdd while the Z copies are off.
+   Attempt 2 is kept. Row wake_up stays in signoff/pending with its figures.
+
+10.2 Supply current with the LO running into a stopped chain
+   With the LO running and en low, the supply current was -2.98 uA at
+   ss_cold: the LO returns charge to vdd through the stopped first stages.
+   With the LO stopped the same run drew +0.41 uA (schematic, 280 ns after
+   en fell). The startup bench therefore stops the LO, at a zero crossing,
+   while en is low, and starts it again 40 ns before en rises, so that the
+   power-down current is that of the mixer alone.

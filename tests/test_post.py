@@ -268,4 +268,6 @@ def test_startup_wake_up_is_the_slowest_node(tmp_path, capsys):
 def test_startup_slow_wake_up_drift_is_seen(tmp_path, capsys):
     startup_record(tmp_path, 5e-9, 5e-9, wake_tau={"v(xdut.x_p)": 400e-9})
     assert post.main(["startup", "--dir", str(tmp_path)]) == 0
-    assert figures(capsys)["end_drift_mv"][0] > 0.5
+    values = figures(capsys)
+    assert values["wake_end_drift_mv"][0] > 0.5
+    assert values["end_drift_mv"][0] < 0.01
