@@ -11,7 +11,7 @@ NETLISTS   := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAINCONFIG := signoff/blovey.toml
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN      := switch_quad ccii if_load bias
+DRAWN      := lo_buffer switch_quad ccii if_load bias
 LAYOUTS    := $(patsubst %,build/layout/%.gds,$(DRAWN))
 
 .PHONY: all netlists layout kit-rules setup sim bench test check crossings twotone-levels plots clean

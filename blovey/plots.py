@@ -17,7 +17,7 @@ from blovey.raw import RawError
 
 CORNERS = ("tt", "ss_cold", "ss_cold_lowrc", "ff_hot")
 GAIN_LIMIT_DB = 10.0
-DRAWN = ("switch_quad", "ccii")
+DRAWN = ("switch_quad", "ccii", "lo_buffer", "if_load", "bias")
 PLOTS = ("conversion_gain", "if_response", "twotone_spectrum", "layout")
 
 # figure size and resolution, 640 x 400 pixels
