@@ -46,21 +46,24 @@ block          content
 lo_buffer      per phase an AC-coupled input, a first inverter biased at its
                trip point by a shared replica, two tapered inverters and a
                0.3 pF coupling onto the quad gate, biased through 3 kohm from
-               a switch replica at 5 uA/um; an LO-absent detector
+               a switch replica at 5 uA/um; an LO-absent detector; drawn,
+               but simulated in the mixer from its schematic (section 10)
 switch_quad    four sg13_lv_nmos, 16 um by 0.13 um, drawn
 ccii           PMOS input pair with an NMOS mirror load, a Miller-compensated
                class-AB X stage (NMOS 40 um, PMOS 50 um on a quasi-floating
                gate), Z copies at 2.5 times the X devices, drawn
 if_load        750 ohm rppd from each Z node to a centre node, a fixed and a
                trimmed PMOS current into the centre node, and a PMOS-input
-               common-mode amplifier on rppd dividers
+               common-mode amplifier on rppd dividers, drawn
 bias           reference mirror, pbias and nbias lines, the Y node on an
-               11.9 kohm rppd, bypass capacitors
+               11.9 kohm rppd, bypass capacitors, and the wake-up timer,
+               drawn
 =============  ==================================================================
 
-The leaf cells are xschem schematics in xschem/. The top level
-(netlist/blovey.spice) is a hand-written SPICE subcircuit, and the switching
-quad and the CCII are drawn by Magic scripts in layout/.
+The leaf cells are xschem schematics in xschem/, and every one is drawn by
+a Magic script in layout/. The top level (netlist/blovey.spice) is a
+hand-written SPICE subcircuit with estimated wire loads on the nets between
+the cells.
 
 2. Ports
 --------
@@ -77,6 +80,8 @@ lon      input      LO input, negative
 ifp      output     IF output, positive, common mode near vdd/2
 ifn      output     IF output, negative
 iref     input      20 uA reference current into the pin, from vdd
+en       input      enable, 1.2 V CMOS, high for operation and low for
+                    power-down (section 6.2)
 vdd      supply     1.08 to 1.32 V
 vss      supply     ground
 =======  =========  ==========================================================
@@ -240,24 +245,54 @@ LO buffer's 0.3 pF change, which the held-quad ac bench does not contain.
    between vss and vdd so that a supply ramp leaves it near its final
    voltage.
 
-6. Start-up and the LO-absent state
------------------------------------
+6. Start-up, the LO-absent state and power-down
+-----------------------------------------------
 
-With the LO absent an LO-absent detector holds both final inverters high,
-so both drive nodes rest high and the quad gates sit at the replica bias.
-An LO start can then only pull the gates down, and the RF nodes stay at V_Y.
-The first inverter of each chain still idles near its trip point, so the
-supply current with the LO absent is 3.76 mA at tt and 5.54 mA at ff_hot
-(startup bench, CI run of commit 5b76193).
+6.1 Start-up and the LO-absent state
+   With the LO absent an LO-absent detector holds both final inverters high,
+   so both drive nodes rest high and the quad gates sit at the replica bias.
+   An LO start can then only pull the gates down, and the RF nodes stay at V_Y.
+   The first inverter of each chain still idles near its trip point, so the
+   supply current with the LO absent is 3.76 mA at tt and 5.54 mA at ff_hot
+   (startup bench, CI run of commit 5b76193).
 
-The startup bench ramps the supply and the reference over 100 ns with the
-LO absent, starts the LO at 500 ns and ends at 700 ns. It judges settling
-within 10 mV on the IF common mode, both X nodes, both quasi-floating gates,
-the Y node, both bias lines and the gate bias. The slowest locked corner is
-ss_cold at 232.4 ns, against 300 ns, then ss_hot at 210.0 ns. The LO
-settles within 21 ns of its start at every locked corner. The gate peak over the ramp,
-the idle state and the LO start is 1.299 V at most on the locked corners
-and 1.478 V at ss, -40 C, 1.32 V.
+   The startup bench ramps the supply and the reference over 100 ns with the
+   LO absent and starts the LO at 500 ns. The start-up figures are read up to
+   700 ns, where en falls. It judges settling
+   within 10 mV on the IF common mode, both X nodes, both quasi-floating gates,
+   the Y node, both bias lines and the gate bias. The slowest locked corner is
+   ss_cold at 232.4 ns, against 300 ns, then ss_hot at 210.0 ns. The LO
+   settles within 21 ns of its start at every locked corner. The gate peak over the ramp,
+   the idle state and the LO start is 1.299 V at most on the locked corners
+   and 1.478 V at ss, -40 C, 1.32 V.
+
+6.2 Power-down and wake-up
+   With en low every mirror of the bias cell is off: pbias is pulled to vdd,
+   nbias and iref to vss, and iref then sinks the reference current, if the
+   reference is left running, instead of rising to vdd. The CCIIs, the IF load
+   and the replicas carry no current. Each LO chain stops with its first
+   stage's footer off and its output held high, so both drives rest high, and
+   the gate bias is pulled to vss, so every quad gate sits at vss. In each CCII
+   pq is pulled to vdd and pg is joined to pq, so the X and Z devices are off.
+   The reference divider of the common-mode amplifier is cut at its foot, and
+   the amplifier's output is pulled to vss. en drives one inverter in each
+   cell that needs its complement, and every switch is a transistor inside the
+   cell it serves.
+
+   When en rises the bias lines settle first. A timer in the bias cell, 2.5 uA
+   from the pbias line into 0.2 pF, holds each CCII's pg joined to pq for about
+   70 ns after en, so that the quasi-floating gates do not have to relax from
+   vdd through their 31 kohm resistors alone.
+
+   The startup bench runs power-down and wake-up after its start-up. en falls
+   at 700 ns with the reference turned off and the LO stopped at a zero
+   crossing, the supply current is read from 910 to 950 ns, the LO restarts at
+   960 ns, the reference at 990 ns, and en rises at 1000 ns. Wake-up is judged
+   as start-up is, on the LO-period means of every settling node, against
+   their last 40 ns before the run ends at 1400 ns. en is driven from 200 ohm
+   with 100 ps edges.
+
+PD_TABLE
 
 7. Mismatch and offset
 ----------------------
@@ -387,22 +422,44 @@ against the 25 dB stretch limit.
 10. Drawn core
 --------------
 
-The switching quad and the CCII are drawn by Magic scripts (layout/) from
-the kit's device generators. Both pass the kit's DRC deck and LVS in their
-own sign-off configurations, and the mixer benches simulate them extracted
-(capacitance only) in place. The areas below are the bounding boxes of the
-GDS that ``make layout`` writes.
+Every leaf cell is drawn by a Magic script (layout/) from the kit's device
+generators, and each passes the kit's DRC deck and LVS in its own sign-off
+configuration with one row on the block alone. The mixer benches simulate
+the quad, both CCIIs, the IF load and the bias cell extracted
+(capacitance only) in place. The LO buffer is simulated from its schematic,
+because the drawn cell stalls at ss and 1.08 V (below). The areas are the
+bounding boxes of the GDS that ``make layout`` writes.
 
 =============  ================  ===========  =====================================
 cell           size              area         matching
 =============  ================  ===========  =====================================
 switch_quad    10.56 by 6.72 um  71.0 um2     2 by 2 grid, each LO phase on one
                                               diagonal, shared guard rings
-ccii           100.58 by 46.29   4655.8 um2   common-centroid X and Z arrays,
+ccii           103.52 by 46.29   4791.9 um2   common-centroid X and Z arrays,
                um                             interdigitated input pair and mirror
+lo_buffer      78.30 by 49.44    3871.2 um2   both chains drawn by one procedure as
+               um                             mirror images about the cell's axis,
+                                              shared replicas on the axis
+if_load        76.88 by 69.65    5354.7 um2   RL halves interdigitated with end
+               um                             dummies, divider units common-centroid,
+                                              CMFB pair ABBA with dummies
+bias           77.49 by 55.18    4275.9 um2   reference and tail mirror (M1, M2)
+               um                             common-centroid with dummies, pbias
+                                              diode and its copies interdigitated
 =============  ================  ===========  =====================================
 
-The drawn core (one quad and two CCIIs) covers 9383 um2.
+The five cells cover 18365 um2 once each. The mixer's quad, two CCIIs, IF
+load and bias cell cover 19285 um2, and with the LO buffer 23157 um2. Each cell's block row is given below, from the CI run
+named in section 4, on the extracted cell.
+
+BLOCK_TABLE
+
+The drawn LO buffer carries 15 to 25 fF of wiring on each stage node,
+mostly between the finger stripes of its own devices, against the 5 fF its
+schematic once estimated. At ss and 1.08 V its second stage can no longer
+pull up within half an LO period, and the chain stalls: the gate swing is
+0.028 V at ss_cold, and the mixer with it in place converted at -16.6 dB at
+ss_cold (design notes, 2.15). Both stay listed in signoff/pending.
 
 Every matched array of the CCII is common-centroid in its gate positions,
 and the layout script stops on an order that is not. M9's odd finger leaves
@@ -414,6 +471,12 @@ the centre gate.
 .. image:: plots/layout_switch_quad.png
 
 .. image:: plots/layout_ccii.png
+
+.. image:: plots/layout_lo_buffer.png
+
+.. image:: plots/layout_if_load.png
+
+.. image:: plots/layout_bias.png
 
 Two rules of the kit that the DRC deck does not check as written are
 measured by ``make kit-rules`` on both cells in the CI run of commit
@@ -427,8 +490,9 @@ deck checks that spacing with a shielded test that lets two wide lines
 ----------------
 
 ``bash .ci/run`` builds the netlists and layouts, runs the Python tests and
-``signoff run`` on signoff/blovey.toml, signoff/switch_quad.toml and
-signoff/ccii.toml. The planted faults below are applied to a copy of the
+the kit-rule measurement, and ``signoff run`` on signoff/blovey.toml and on
+the five block configurations (signoff/lo_buffer.toml, switch_quad.toml,
+ccii.toml, if_load.toml and bias.toml). The planted faults below are applied to a copy of the
 project by signoff and must be caught.
 
 =====================  ============================================  ===========================
@@ -438,9 +502,9 @@ quad_missing_via       Via2 missing on the quad's lo_n gate bridge   LVS of swit
 ccii_miller_on_x       Miller capacitor returned to x in schematic   phase_margin_ccii
                        and layout
 if_load_double_length  IF load resistors R1 and R2 at twice their    iip3_ss_hot (model)
-                       length
-if_load_rhigh          IF load resistors R1 and R2 drawn on rhigh    iip3_ss_hot (model)
-                       where the schematic needs rppd
+                       length, drawn and in the schematic
+if_load_rhigh          IF load resistors R1 and R2 on rhigh where    iip3_ss_hot (model)
+                       rppd is needed, drawn and in the schematic
 =====================  ============================================  ===========================
 
 In the CI run of commit 5b76193 all four were caught. The Miller fault took

@@ -223,17 +223,22 @@ corner.
    and a small pull-up on its output. At twice the stage-1 NMOS width the
    footer left 0.047 V of gate swing at ss_cold (lo_swing block bench on the
    schematic, against 0.70 V without it), as 2.12 found for the idle state.
-   The footers are now four times the stage-1 NMOS (30 um) and the replica's
-   four times M4, which gave 0.81 V there.
+   At four times (30 um) it gave 0.60 V at ss_cold and 0.50 V at
+   ss_cold_lowrc, where the mixer then converted at 8.59 dB (conversion
+   bench, four cells extracted). The footers are now eight times the stage-1
+   NMOS (60 um) and the replica's eight times M4, which gave 0.81, 0.76 and
+   0.81 V at ss_cold, ss_cold_lowrc and ss_hot (lo_swing, schematic). Their
+   drains hold each stage-1 source steady at 5.5 GHz.
 
 2.15 Drawn LO buffer stalls at ss and 1.08 V (three attempts, not fixed)
    Drawn, the stage nodes carry 15 to 25 fF of wiring each (stage2_p 24.7,
    stage1_p 21.6, drive_p 19.1, input_p 15.5 fF), mostly between the finger
    stripes of the devices themselves and their gate bars, against the 5 fF
-   that the schematic carried. The extracted cell swings the gate by 0.021 V
+   that the schematic carried. The extracted cell swings the gate by 0.028 V
    at ss_cold (signoff run signoff/lo_buffer.toml), and the mixer with it in
    place converted at -16.6 dB at ss_cold and 0.65 dB at ss, 85 C, 1.08 V
-   (conversion bench, signoff sim with the drawn LO buffer). Stage 1 swings
+   (conversion bench, signoff sim with the drawn LO buffer, footers then at
+   four times, 2.14). Stage 1 swings
    0.23 to 0.95 V, but stage 2 cannot pull its output up within the half
    period and stays below 0.37 V, so the last stage rests high. The attempts
    below used the schematic with the extracted loads added on the four

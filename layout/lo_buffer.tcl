@@ -19,7 +19,7 @@ set devices {
     M5    nmos  8     0.3   4
     M6    pmos  1     2     1
     M7    pmos  2     2     1
-    M8    nmos  6.2   0.13  4
+    M8    nmos  12.4  0.13  8
     M9    nmos  2     0.13  1
     M30   pmos  1     0.13  1
     M31   nmos  0.5   0.13  1
@@ -32,7 +32,7 @@ set devices {
     M16   nmos  9     0.13  6
     M17   nmos  2     0.3   1
     M18   nmos  3     0.13  2
-    M19   nmos  30    0.13  20
+    M19   nmos  60    0.13  40
 }
 
 # capacitor sides, and resistor type, width, total length and segments

@@ -215,36 +215,36 @@ C {devices/lab_pin.sym} 1160 1170 0 1 {name=lM28c sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1160 1140 0 1 {name=lM28d sig_type=std_logic lab=vss}
 T {holds stage 2 low, drive_n rests high} 1200 1130 0 0 0.25 0.25 {}
 T {power-down} 780 500 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -660 0 0 {name=M19 l=0.13u w=30u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -660 0 0 {name=M19 l=0.13u w=60u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 -690 0 1 {name=l201 sig_type=std_logic lab=foot_p}
 C {devices/lab_pin.sym} 400 -660 0 0 {name=l202 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 440 -630 0 1 {name=l203 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 440 -660 0 1 {name=l204 sig_type=std_logic lab=vss}
-T {stage 1 footer: four times M12, so the slow-corner swing holds} 480 -670 0 0 0.25 0.25 {}
+T {stage 1 footer: eight times M12, so the slow-corner swing holds} 480 -670 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 -1040 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 -1070 0 1 {name=l205 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 400 -1040 0 0 {name=l206 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 440 -1010 0 1 {name=l207 sig_type=std_logic lab=stage1_p}
 C {devices/lab_pin.sym} 440 -1040 0 1 {name=l208 sig_type=std_logic lab=vdd}
 T {holds stage 1 high when off} 480 -1050 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -100 0 0 {name=M29 l=0.13u w=30u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -100 0 0 {name=M29 l=0.13u w=60u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 -130 0 1 {name=l209 sig_type=std_logic lab=foot_n}
 C {devices/lab_pin.sym} 400 -100 0 0 {name=l210 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 440 -70 0 1 {name=l211 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 440 -100 0 1 {name=l212 sig_type=std_logic lab=vss}
-T {stage 1 footer: four times M22, so the slow-corner swing holds} 480 -110 0 0 0.25 0.25 {}
+T {stage 1 footer: eight times M22, so the slow-corner swing holds} 480 -110 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 -480 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 -510 0 1 {name=l213 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 400 -480 0 0 {name=l214 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 440 -450 0 1 {name=l215 sig_type=std_logic lab=stage1_n}
 C {devices/lab_pin.sym} 440 -480 0 1 {name=l216 sig_type=std_logic lab=vdd}
 T {holds stage 1 high when off} 480 -490 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 860 0 0 {name=M8 l=0.13u w=6.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 860 0 0 {name=M8 l=0.13u w=12.4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 830 0 1 {name=l217 sig_type=std_logic lab=trip_foot}
 C {devices/lab_pin.sym} 400 860 0 0 {name=l218 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 440 890 0 1 {name=l219 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 440 860 0 1 {name=l220 sig_type=std_logic lab=vss}
-T {four times M4, as the footers: trip tracks stage 1} 480 850 0 0 0.25 0.25 {}
+T {eight times M4, as the footers: trip tracks stage 1} 480 850 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 380 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 350 0 1 {name=l221 sig_type=std_logic lab=gate_bias}
 C {devices/lab_pin.sym} 760 380 0 0 {name=l222 sig_type=std_logic lab=en_b}

@@ -76,12 +76,12 @@ The table below lists where each part lives.
 | path | content |
 |---|---|
 | `xschem/` | leaf schematics and symbols, the sources of every leaf cell |
-| `netlist/blovey.spice` | top level, hand-written: RF coupling, the leaves, the loop joins and estimated wire loads on the top-level nets |
-| `layout/` | Magic Tcl scripts that draw switch_quad and ccii from the kit's device generators |
-| `benches/` | ngspice decks: conversion, ac, stability, offset, noise, startup, the block benches quad_ron and ccii_zx, the LO source that every deck includes (lo_source.inc, exactly 5.5 GHz), and in benches/model the two runs of the model bench (the whole mixer with two tones and the X currents probed, and the transimpedance ac sweep) |
-| `model/` | the real-number SystemVerilog model and its two-tone testbench, run in Icarus |
+| `netlist/blovey.spice` | top level, hand-written: RF coupling, the leaves, the loop joins and estimated wire loads on the nets between the cells, which stay estimates because the top level is not drawn |
+| `layout/` | Magic Tcl scripts that draw each of the five leaf cells from the kit's device generators |
+| `benches/` | ngspice decks: conversion, ac, stability, offset, noise, startup (with power-down and wake-up), the block benches lo_swing, quad_ron, ccii_zx, if_load_rt and bias_y, the LO source that every deck includes (lo_source.inc, exactly 5.5 GHz), and in benches/model the two runs of the model bench (the whole mixer with two tones and the X currents probed, and the transimpedance ac sweep) |
+| `model/` | the real-number SystemVerilog model, with its enable input, and its two-tone testbench, run in Icarus |
 | `blovey/` | Python: raw-file reader, DFT tone amplitude, two-tone intercept, power, bandwidth, impedance, loop gain and phase margin, settling, noise figure, resistor marks for the GDS, the kit-rule measurement, the model bench and its parameter fit, and the datasheet plots |
 | `tests/` | pytest tests on records and layouts with known answers, and the planted faults in tests/faults |
-| `signoff/` | sign-off configurations (blovey, switch_quad, ccii), the locked limits copy and the pending list |
+| `signoff/` | sign-off configurations (blovey and one for each drawn cell: lo_buffer, switch_quad, ccii, if_load, bias), the locked limits copy and the pending list |
 | `crossings/` | configuration of the crossing corners, kept outside signoff/ so that CI does not run it |
 | `doc/` | datasheet, design review table, design notes and the generated datasheet plots in doc/plots |
