@@ -121,62 +121,71 @@ ff_hot         ff       1.32 V  85 C     bcs
 ----------
 
 Every figure in this section comes from one run of ``bash .ci/run`` on a
-clean clone of commit 5b76193, that is ``signoff run signoff/blovey.toml``
-with the switching quad and both CCIIs simulated from their extracted
-layouts (capacitance only) and the LO buffer, IF load and bias from their
-schematics with estimated wire loads. Every bench LO runs at exactly
-5.5 GHz. IIP3 and the model's gain error come from the real-number model
-with parameters extracted in the same run. The specification's rows are
-given below.
+clean clone of commit 7d8067e, that is ``signoff run signoff/blovey.toml``
+with the switching quad, both CCIIs, the IF load and the bias cell simulated
+from their extracted layouts (capacitance only) and the LO buffer from its
+schematic, which carries no wire loads (section 10). Every bench LO runs at
+exactly 5.5 GHz. IIP3 and the model's gain error come from the real-number
+model with parameters extracted in the same run. The specification's rows
+are given below.
 
 =======================================  ===========  =========  =========  =============  =========  =========  ==============
 row                                      limit        tt         ss_cold    ss_cold_lowrc  ss_hot     ff_hot     source
 =======================================  ===========  =========  =========  =============  =========  =========  ==============
-conversion gain, -30 dBm, 25 MHz         >= 10 dB     14.01      12.31      11.78          10.56      13.97      extracted core
-IF -3 dB bandwidth, quad held (MHz)      >= 150 MHz   391.1      336.4      426.1          323.2      400.7      extracted core
-X-node impedance at 25 MHz (ohm)         <= 60 ohm    34.3       30.0       28.3           47.3       38.4       extracted core
-phase margin, each CCII loop (deg)       >= 55 deg    70.5       74.6       70.9           72.4       68.8       extracted core
-phase margin, CMFB loop (deg)            >= 55 deg    76.8       79.4       71.1           84.8       73.2       extracted core
-start-up settling (ns)                   <= 300 ns    124.1      232.4      195.8          210.0      156.3      extracted core
-output offset, mean +/- 3 sigma (mV)     +/- 100 mV   -51.8                                                      extracted core,
-                                                      to 51.4                                                    30 samples
-supply power, LO buffer included (mW)    <= 7.5 mW    6.98                                                       extracted core
-IIP3, two -30 dBm tones (dBm)            >= 0 dBm     +6.39      +3.06      +3.61          +2.09      +6.43      model
-model gain minus transistor gain (dB)    +/- 1 dB     +0.002     -0.043     -0.033         -0.019     -0.014     model
-DSB NF, estimate, stretch (dB)           <= 25 dB     16.7       17.3       16.9           17.6       16.7       extracted core,
+conversion gain, -30 dBm, 25 MHz         >= 10 dB     14.09      12.95      12.05          12.24      13.98      four cells
+                                                                                                                 extracted
+IF -3 dB bandwidth, quad held (MHz)      >= 150 MHz   386.1      329.1      419.9          319.3      397.2      as above
+X-node impedance at 25 MHz (ohm)         <= 60 ohm    34.5       30.2       28.5           47.4       38.6       as above
+phase margin, each CCII loop (deg)       >= 55 deg    70.7       74.8       71.2           72.6       69.1       as above
+phase margin, CMFB loop (deg)            >= 55 deg    74.1       76.6       68.4           82.7       70.6       as above
+start-up settling (ns)                   <= 300 ns    146.9      242.8      204.4          222.6      133.1      as above
+output offset, mean +/- 3 sigma (mV)     +/- 100 mV   -40.0                                                      as above,
+                                                      to 42.2                                                    30 samples
+supply power, LO buffer included (mW)    <= 7.5 mW    6.82                                                       as above
+IIP3, two -30 dBm tones (dBm)            >= 0 dBm     +5.90      +3.77      +4.17          +3.87      +6.09      model
+model gain minus transistor gain (dB)    +/- 1 dB     -0.002     -0.030     -0.018         -0.008     -0.011     model
+DSB NF, estimate, stretch (dB)           <= 25 dB     16.7       17.3       16.9           17.6       16.7       four cells
+                                                                                                                 extracted,
                                                                                                                  estimate
-LO component at the IF output (stretch)  <= 2 mV      0.000007                                                   extracted core
+LO component at the IF output (stretch)  <= 2 mV      0.00005                                                    as above
 =======================================  ===========  =========  =========  =============  =========  =========  ==============
 
 The CMFB margin is the lower of two loads, 0.5 pF across the outputs and
 1 pF from each output to ground. Every row of the specification is met at
-the five corners. The gain spreads 3.5 dB over them, the least on a locked
-corner being 10.56 dB at ss_hot, and the lowest gain of every run is
-10.19 dB at ss, 85 C and 1.08 V with bcs passives (row
-conversion_gain_hot_low).
+the five corners. The gain spreads 2.0 dB over them, the least on a locked
+corner being 12.05 dB at ss_cold_lowrc, and 11.66 dB at ss, 85 C and
+1.08 V with bcs passives (row conversion_gain_hot_low). Against the landing
+before the power-down pin, the gain at ss_hot rose from 10.56 to 12.24 dB
+and the IIP3 there from +2.09 to +3.87 dBm, mostly because the LO buffer's
+schematic lost its estimated wire loads when the cell was drawn. The drawn
+LO buffer does not reach these figures (section 10).
 
 .. image:: plots/conversion_gain.png
 
 The conversion-gain plot was drawn from the CI run of commit 2f85a06, with
-the four corners of that run; its figures at those corners are unchanged.
+the four corners of that run, and has not been redrawn for this run.
 
 The project's own rows in the same run are given below.
 
 =========================================  ==========  =========  =========  =============  =========  =========
 row                                        limit       tt         ss_cold    ss_cold_lowrc  ss_hot     ff_hot
 =========================================  ==========  =========  =========  =============  =========  =========
-IIP3 on transistors, -30 dBm, worse        >= 0 dBm    +6.40      +3.08      +3.62          +2.10      +6.44
+supply current, en low (uA)                <= 1 uA     0.85
+the same, leakage (uA)                     <= 20 uA                                                    2.42
+wake-up from en rising (ns), not met       <= 300 ns   316.5      364.9      332.9          349.8      282.5
+quad gate peak, power-down and wake-up     <= 1.5 V    1.280      1.219      1.141          1.283      1.203
+IIP3 on transistors, -30 dBm, worse        >= 0 dBm    +5.92      +3.79      +4.17          +3.89      +6.11
 product (dBm)
-model IIP3 less transistor IIP3 (dB)       +/- 1 dB    -0.016     -0.012     -0.008         -0.015     -0.014
-model IIP3 at ss_hot alone (dBm)           >= 0 dBm                                         +2.09
-quad gate peak, supply ramp and LO start   <= 1.5 V    1.299      1.174      1.147          1.106      1.206
-quad gate peak, LO running                 <= 1.5 V    1.299      1.177      1.124          1.109      1.212
-the same at 1.32 V (ss_cold only)          <= 1.5 V               1.481
-conversion gain at 85 C (dB)               >= 10 dB                          10.19
+model IIP3 less transistor IIP3 (dB)       +/- 1 dB    -0.017     -0.013     -0.008         -0.017     -0.015
+model IIP3 at ss_hot alone (dBm)           >= 0 dBm                                         +3.87
+quad gate peak, supply ramp and LO start   <= 1.5 V    1.280      1.219      1.146          1.190      1.203
+quad gate peak, LO running                 <= 1.5 V    1.292      1.209      1.127          1.199      1.207
+the same at 1.32 V (ss_cold only)          <= 1.5 V               1.470
+conversion gain at 85 C (dB)               >= 10 dB                          11.66
 (ss_cold_lowrc only)
-end drift of the start-up run (mV)         <= 0.5 mV   0.004      0.105      0.018          0.094      0.021
-gate average move, conversion (mV)         <= 10 mV    0.013      0.031      0.033          0.021      0.017
-gate average move, offset, 30 samples      <= 10 mV    0.064
+end drift before en falls (mV)             <= 0.5 mV   0.022      0.121      0.021          0.110      0.009
+gate average move, conversion (mV)         <= 10 mV    0.021      0.023      0.020          0.030      0.025
+gate average move, offset, 30 samples      <= 10 mV    0.065
 (mV)
 =========================================  ==========  =========  =========  =============  =========  =========
 
@@ -185,12 +194,19 @@ Further figures of the same run at the five corners are given below.
 =============================================  =========  =========  =============  =========  =========
 figure                                         tt         ss_cold    ss_cold_lowrc  ss_hot     ff_hot
 =============================================  =========  =========  =============  =========  =========
-X-to-output transimpedance at 25 MHz (kohm)    2.94       3.04       2.69           3.18       2.84
-CCII loop unity-gain frequency (MHz)           259.1      307.5      295.2          208.3      225.2
-CMFB loop unity-gain frequency (MHz)           8.5        9.0        11.5           4.7        8.6
-IF output common mode (V)                      0.599      0.539      0.538          0.541      0.658
-supply current, LO absent (mA)                 3.76       2.74       2.89           2.87       5.54
+X-to-output transimpedance at 25 MHz (kohm)    2.93       3.03       2.68           3.17       2.83
+CCII loop unity-gain frequency (MHz)           260.7      310.7      297.3          209.3      226.1
+CMFB loop unity-gain frequency (MHz)           8.0        8.5        10.6           4.5        8.1
+IF output common mode (V)                      0.600      0.540      0.539          0.542      0.659
+supply current, LO absent (mA)                 3.73       2.73       2.88           2.86       5.46
+supply current, en low (uA)                    0.85       0.70       0.53           1.12       2.42
+wake-up drift, last 40 ns of the run (mV)      2.26       11.24      3.17           5.02       1.10
 =============================================  =========  =========  =============  =========  =========
+
+The wake-up drift is the change of the LO-period means of the settling nodes
+over the last 40 ns of the run, 400 ns after en rises. Where it exceeds the
+10 mV band the wake-up figure is judged against values that are still
+moving, so it is a lower bound there (ss_cold).
 
 .. image:: plots/if_response.png
 
@@ -253,18 +269,18 @@ LO buffer's 0.3 pF change, which the held-quad ac bench does not contain.
    so both drive nodes rest high and the quad gates sit at the replica bias.
    An LO start can then only pull the gates down, and the RF nodes stay at V_Y.
    The first inverter of each chain still idles near its trip point, so the
-   supply current with the LO absent is 3.76 mA at tt and 5.54 mA at ff_hot
-   (startup bench, CI run of commit 5b76193).
+   supply current with the LO absent is 3.73 mA at tt and 5.46 mA at ff_hot
+   (startup bench, CI run of commit 7d8067e).
 
    The startup bench ramps the supply and the reference over 100 ns with the
    LO absent and starts the LO at 500 ns. The start-up figures are read up to
    700 ns, where en falls. It judges settling
    within 10 mV on the IF common mode, both X nodes, both quasi-floating gates,
    the Y node, both bias lines and the gate bias. The slowest locked corner is
-   ss_cold at 232.4 ns, against 300 ns, then ss_hot at 210.0 ns. The LO
-   settles within 21 ns of its start at every locked corner. The gate peak over the ramp,
-   the idle state and the LO start is 1.299 V at most on the locked corners
-   and 1.478 V at ss, -40 C, 1.32 V.
+   ss_cold at 242.8 ns, against 300 ns, then ss_hot at 222.6 ns. The LO
+   settles within 19 ns of its start at every locked corner. The gate peak over the ramp,
+   the idle state and the LO start is 1.280 V at most on the locked corners,
+   and the running gate peak is 1.470 V at ss, -40 C, 1.32 V.
 
 6.2 Power-down and wake-up
    With en low every mirror of the bias cell is off: pbias is pulled to vdd,
@@ -292,7 +308,23 @@ LO buffer's 0.3 pF change, which the held-quad ac bench does not contain.
    their last 40 ns before the run ends at 1400 ns. en is driven from 200 ohm
    with 100 ps edges.
 
-PD_TABLE
+   The power-down and wake-up figures of the CI run of commit 7d8067e are
+   given below (startup bench, four cells extracted and the LO buffer's
+   schematic).
+
+   ===================================  ==========  =========  =========  =============  =========  =========
+   figure                               limit       tt         ss_cold    ss_cold_lowrc  ss_hot     ff_hot
+   ===================================  ==========  =========  =========  =============  =========  =========
+   supply current, en low (uA)          1 (tt),     0.85       0.70       0.53           1.12       2.42
+                                        20 (ff_hot)
+   wake-up (ns)                         <= 300      316.5      364.9      332.9          349.8      282.5
+   quad gate peak (V)                   <= 1.5      1.280      1.219      1.141          1.283      1.203
+   ===================================  ==========  =========  =========  =============  =========  =========
+
+   Wake-up misses 300 ns at four corners and stays in signoff/pending. The
+   slowest node is a CCII's quasi-floating gate, or at ss_cold and ss_hot the
+   IF common mode that recovers with it (design notes, 10.1). The model
+   holds its output at zero while en is low and takes no wake-up time.
 
 7. Mismatch and offset
 ----------------------
@@ -452,7 +484,15 @@ The five cells cover 18365 um2 once each. The mixer's quad, two CCIIs, IF
 load and bias cell cover 19285 um2, and with the LO buffer 23157 um2. Each cell's block row is given below, from the CI run
 named in section 4, on the extracted cell.
 
-BLOCK_TABLE
+=============  ==========================================  ============  =========  =========  =========
+cell           row                                         limit         tt         ss_cold    ff_hot
+=============  ==========================================  ============  =========  =========  =========
+lo_buffer      gate swing into the quad's gate load (V)    >= 0.6        0.929      0.028      1.046
+switch_quad    on-resistance of each switch (ohm)          <= 150        69.8       132.7      55.7
+ccii           X impedance at 25 MHz (ohm)                 <= 60         35.2       29.8       40.1
+if_load        differential transimpedance, 25 MHz (ohm)   1200 to 1750  1459       1586       1332
+bias           Y voltage (V)                               0.22 to 0.28  0.250      0.260      0.236
+=============  ==========================================  ============  =========  =========  =========
 
 The drawn LO buffer carries 15 to 25 fF of wiring on each stage node,
 mostly between the finger stripes of its own devices, against the 5 fF its
@@ -479,10 +519,12 @@ the centre gate.
 .. image:: plots/layout_bias.png
 
 Two rules of the kit that the DRC deck does not check as written are
-measured by ``make kit-rules`` on both cells in the CI run of commit
-5b76193. The latch-up tie distance (LU.b) is 1.44 um in switch_quad and 3.44 um in ccii,
-against 20 um. The spacing beside a wide line (Mn.e) is 0.400 um in
-switch_quad and 0.245 um in ccii, both on Metal3, against 0.24 um. The kit's
+measured by ``make kit-rules`` on the five cells in the CI run of commit
+7d8067e. The latch-up tie distance (LU.b) is 1.44 um in switch_quad,
+lo_buffer and if_load, 2.44 um in bias and 3.44 um in ccii, against 20 um.
+The closest spacing beside a wide line (Mn.e) is 0.245 um on Metal3 in ccii
+and if_load, against 0.24 um, and 0.250 um on Metal1 in bias, against
+0.22 um. The kit's
 deck checks that spacing with a shielded test that lets two wide lines
 0.22 um apart pass, so the measured figure stands in for it.
 
@@ -507,19 +549,22 @@ if_load_rhigh          IF load resistors R1 and R2 on rhigh where    iip3_ss_hot
                        rppd is needed, drawn and in the schematic
 =====================  ============================================  ===========================
 
-In the CI run of commit 5b76193 all four were caught. The Miller fault took
-the CCII margin to 40.3 degrees at ss_hot. The two load slips lowered the
-model's IIP3 at ss_hot to -0.22 dBm (twice the length) and -2.76 dBm
-(rhigh), against the 0 dBm of row iip3, which row iip3_ss_hot holds at that
-corner alone so that each slip costs one model run (design notes, 8.5).
-The whole CI run took 35.2 minutes on 8 cores, over the 30 minutes aimed
-at: the model bench's 400 ns whole-mixer run took 10 to 19 minutes a corner
-on shared cores, and the load slips ran it again at ss_hot (design notes,
-9). The Python tests cover the tone and phasor DFT with its coherence check
-(a tone 5.5 kHz off is refused), the cubic and pole fits (known values, a
-swapped sign, a factor of two, both orders of the tones, the worse of two
-unequal products in both orders, missing and garbled records) and the
-model against its own equations in Icarus.
+In the CI run of commit 7d8067e all four were caught. The Miller fault took
+the CCII margin to 40.5 degrees at ss_hot. The two load slips, planted in
+the layout script and the schematic alike so that LVS still matches and
+the extracted load carries them, lowered the model's IIP3 at ss_hot to
+-0.16 dBm (twice the length) and -3.66 dBm (rhigh), against the 0 dBm of
+row iip3, which row iip3_ss_hot holds at that corner alone so that each
+slip costs one model run (design notes, 8.5). The whole CI run took 58.3
+minutes on 8 cores, over the 30 minutes aimed at: the spec check took
+2435 s, with the startup bench's 1400 ns run (700 ns with the LO) starting
+after the 30 offset samples, and the faults 946 s (design notes, 9). The
+Python tests cover the tone and phasor DFT with its coherence check (a tone
+5.5 kHz off is refused), the cubic and pole fits (known values, a swapped
+sign, a factor of two, both orders of the tones, the worse of two unequal
+products in both orders, missing and garbled records), the start-up,
+power-down and wake-up figures on records with known answers, and the
+model against its own equations in Icarus, with en low and high.
 
 12. Not done
 ------------
@@ -527,12 +572,15 @@ model against its own equations in Icarus.
 The items below were not done, or not met, and are listed in
 signoff/pending where they gate a row.
 
-* The CI run takes 35.2 minutes on 8 cores against an aim of 30.
+* Wake-up takes 282.5 to 364.9 ns against 300 ns (section 6.2).
+* The drawn LO buffer stalls at ss and 1.08 V, so the mixer is simulated
+  with the LO buffer's schematic, which carries no wire loads (section 10).
+* The CI run takes 58.3 minutes on 8 cores against an aim of 30.
 * The kit deck's wide-line spacing check is shielded, and ``make kit-rules``
   stands in for it.
-* The LO buffer, IF load and bias are not drawn, so they are simulated from
-  their schematics with estimated wire loads. Extraction is capacitance
-  only, and no wire resistance or inductance is modelled.
+* The top level is not drawn, so Crf, Rs and the wiring between the cells
+  are simulated with estimated wire loads. Extraction is capacitance only,
+  and no wire resistance or inductance is modelled.
 * The noise figure is an estimate from .noise with the quad held, not a
   periodic noise analysis.
 * Mismatch is simulated only for the offset, at tt.
@@ -541,3 +589,4 @@ signoff/pending where they gate a row.
 * The 4.1 dB gap between the two third-order products at ff_hot was not
   traced to a node.
 * ``make twotone-levels`` was not rerun with ss_hot or the tones' rise.
+* The quadrature mode's LO cell (lo_quadrature) is not started.

@@ -839,9 +839,18 @@ and all of the faults' time.
   differs between corners and designs, so it was not taken (4.8).
 
 The model bench keeps its 400 ns run with the window from 240 to 400 ns,
-now within 0.13 dB of the settled products at tt, ss_cold and ff_hot. The
-aim of 30 minutes stays listed in signoff/pending with the figure of 35.2
-minutes.
+now within 0.13 dB of the settled products at tt, ss_cold and ff_hot.
+
+With the power-down pin the startup bench runs 1400 ns, 700 ns of them
+with the LO, and the IF load and the bias cell are simulated extracted. The
+clean-clone CI run of commit 7d8067e took 58.3 minutes on 8 cores: the
+spec check 2435 s, in which the startup bench starts after the 30 offset
+samples, and the faults 946 s, in which both load slips rerun the model
+bench at ss_hot side by side. In plain ngspice runs of the startup deck cut
+to 1000 ns at tt, the extracted IF load added 8 % and the extracted bias
+cell 2 % to the run time against their schematics (636, 588 and 625 s on
+shared cores). The aim of 30 minutes stays listed in signoff/pending with
+the figure of 58.3 minutes.
 
 10. Power-down
 --------------
@@ -857,8 +866,10 @@ minutes.
    ==  ============================================================  ===================================
    1   no bypass                                                     345.6 ns at tt
    2   PMOS bypass (M13) from pg to pq while en is low and for       316 ns at tt, 358 ns at ss_cold
-       about 70 ns after it rises, timed by 2.5 uA from the bias     (schematic); 282.6 to 364.9 ns
-       into 0.2 pF                                                   over the five corners (su5 runs)
+       about 70 ns after it rises, timed by 2.5 uA from the bias     (schematic); 282.5 to 364.9 ns
+       into 0.2 pF                                                   over the five corners (CI run of
+                                                                     commit 7d8067e, four cells
+                                                                     extracted)
    3   timer at 0.4 pF and the CMFB output held at nbias until it    worse: pg 28 mV off its final value
        fires                                                         350 ns after en at tt
    4   NMOS bypass driven by the complement of the timer             worse: pg 41 mV off at tt,

@@ -424,3 +424,60 @@ with IF tones of 25 and 30 MHz. No limit was eased.
        and is pessimistic for the better one by the gap
      - the table of both products in design notes, section 8.4, and the
        datasheet
+
+7. Review of the power-down pin and the drawn leaves
+----------------------------------------------------
+
+The power-down pin and the three cells drawn after the core were reviewed
+by the startup bench at the five locked corners with four cells extracted
+(runs su5 and su_final of this design), by the block sign-off of each drawn
+cell, by the conversion bench with the drawn LO buffer in place at ss_cold,
+and by the clean-clone CI run named in the README. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Resolution
+     - Covered by
+   * - 34
+     - The drawn LO buffer stalls at ss and 1.08 V. Its stage nodes carry 15
+       to 25 fF of wiring against the 5 fF estimated, the gate swing falls to
+       0.028 V at ss_cold, and the mixer with it converted at -16.6 dB
+     - critical
+     - Not resolved. Three sizings of the chain were tried (design notes,
+       2.15). The mixer keeps the LO buffer's schematic, and both the block
+       row and the mixer with the drawn cell are listed in signoff/pending
+     - row lo_gate_swing of signoff/lo_buffer.toml, and the pending row
+       lo_buffer_in_mixer
+   * - 35
+     - Wake-up takes 282.6 to 364.9 ns against 300 ns. pg of each CCII
+       returns from vdd through its 31 kohm resistor once the bypass opens
+     - serious
+     - A PMOS bypass from pg to pq held by a timer in the bias cell took
+       tt from 345.6 to 316.5 ns. Three further attempts did not beat it
+       (design notes, 10.1), and the row stays in signoff/pending
+     - row wake_up at the five locked corners
+   * - 36
+     - A footer twice the stage-1 NMOS stopped the LO chain at ss_cold even
+       with the schematic's loads (0.047 V of gate swing)
+     - serious
+     - Footers at eight times the stage-1 NMOS (design notes, 2.14)
+     - rows conversion_gain and conversion_gain_hot_low at the slow corners
+   * - 37
+     - With the LO running into a stopped chain the supply current read
+       -2.98 uA at ss_cold, charge that the LO returns to vdd
+     - minor
+     - The startup bench stops the LO while en is low, so the power-down
+       current is the mixer's own (design notes, 10.2)
+     - rows power_down_current and power_down_current_leakage
+   * - 38
+     - The IF-load slips were planted in the schematic, which the mixer no
+       longer simulates once the load is drawn
+     - serious
+     - Both slips are planted in the layout script and the schematic alike,
+       so that LVS still matches and the extracted load carries them
+     - faults if_load_double_length and if_load_rhigh on row iip3_ss_hot
