@@ -7,9 +7,10 @@ Blovey datasheet plots
 
 The PNG files in this folder are generated files. They are drawn by
 blovey/plots.py through ``make plots`` and are never edited by hand. The
-simulated plots come from ``signoff sim`` runs on the extracted core, in which
-switch_quad and ccii are simulated from their extracted layouts and the LO
-buffer, IF load and bias from their schematics. The layout pictures are
+simulated plots come from earlier ``signoff sim`` runs on the extracted core,
+in which switch_quad and ccii were simulated from their extracted layouts and
+the LO buffer, IF load and bias from their schematics; they have not been
+redrawn since the IF load and the bias cell were drawn. The layout pictures are
 rendered by KLayout from the GDS that ``make layout`` writes, in the kit's
 layer colours.
 
@@ -36,9 +37,10 @@ Each plot was made from the run given in the table below.
        5.5 GHz
      - ``make twotone-levels`` on commit d9411a4, run folder
        ``tt_rf_dbm_-30.0`` (the model bench's whole-mixer run, front.raw)
-   * - layout_switch_quad.png, layout_ccii.png
+   * - layout_switch_quad.png, layout_ccii.png, layout_lo_buffer.png,
+       layout_if_load.png, layout_bias.png
      - The drawn cells
-     - ``make layout``
+     - ``make layout``, then ``make plots PLOTS=layout`` on commit 7d8067e
 
 The ac run was made before the LO buffer's gate coupling was lowered from
 0.8 pF to 0.3 pF; the ac bench holds the quad and leaves the LO buffer out,
