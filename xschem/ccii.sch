@@ -117,4 +117,4 @@ C {devices/lab_pin.sym} 1620 30 0 1 {name=l57 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1580 60 0 0 {name=l58 sig_type=std_logic lab=en_delayed}
 C {devices/lab_pin.sym} 1620 90 0 1 {name=l59 sig_type=std_logic lab=pq}
 C {devices/lab_pin.sym} 1620 60 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {bypasses R1 in power-down and for the first 100 ns of wake-up, so pg does not relax through R1 from vdd. M10's finger} 1660 50 0 0 0.25 0.25 {}
+T {bypasses R1 in power-down and for about 70 ns of wake-up, so pg does not relax through R1 from vdd. M10's finger} 1660 50 0 0 0.25 0.25 {}
