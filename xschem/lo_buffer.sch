@@ -23,9 +23,9 @@ C {devices/lab_pin.sym} 40 -950 0 1 {name=l1 sig_type=std_logic lab=input_p}
 C {devices/lab_pin.sym} 40 -890 0 1 {name=l2 sig_type=std_logic lab=lon}
 T {0.25 pF, 4 % loss into stage 1} 100 -930 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 40 -720 0 0 {name=R11 w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 40 -750 0 1 {name=l3 sig_type=std_logic lab=trip}
+C {devices/lab_pin.sym} 40 -750 0 1 {name=l3 sig_type=std_logic lab=stage1_p}
 C {devices/lab_pin.sym} 40 -690 0 1 {name=l4 sig_type=std_logic lab=input_p}
-T {10 kohm from trip, 3 ns input recovery} 100 -730 0 0 0.25 0.25 {}
+T {10 kohm from its own output: stage 1 sits at its own trip} 100 -730 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 -920 0 0 {name=M11 l=0.13u w=15u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 -950 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 400 -920 0 0 {name=l8 sig_type=std_logic lab=input_p}
@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 440 -830 0 1 {name=l11 sig_type=std_logic lab=stage1_p}
 C {devices/lab_pin.sym} 400 -800 0 0 {name=l12 sig_type=std_logic lab=input_p}
 C {devices/lab_pin.sym} 440 -770 0 1 {name=l13 sig_type=std_logic lab=foot_p}
 C {devices/lab_pin.sym} 440 -800 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {ratio 2, trip set by the replica} 480 -810 0 0 0.25 0.25 {}
+T {ratio 2: full swing into stage 2} 480 -810 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -920 0 0 {name=M13 l=0.13u w=14u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 -950 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 760 -920 0 0 {name=l16 sig_type=std_logic lab=stage1_p}
@@ -52,13 +52,13 @@ C {devices/lab_pin.sym} 800 -800 0 1 {name=l22 sig_type=std_logic lab=vss}
 T {stage 1 fan-out under 1 for speed} 840 -810 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -920 0 0 {name=M15 l=0.13u w=16u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1160 -950 0 1 {name=l23 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1120 -920 0 0 {name=l24 sig_type=std_logic lab=stage2_p}
+C {devices/lab_pin.sym} 1120 -920 0 0 {name=l24 sig_type=std_logic lab=in3_p}
 C {devices/lab_pin.sym} 1160 -890 0 1 {name=l25 sig_type=std_logic lab=drive_p}
 C {devices/lab_pin.sym} 1160 -920 0 1 {name=l26 sig_type=std_logic lab=vdd}
 T {ratio 1.8: widest ss_cold swing} 1200 -930 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -800 0 0 {name=M16 l=0.13u w=9u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1160 -830 0 1 {name=l27 sig_type=std_logic lab=drive_p}
-C {devices/lab_pin.sym} 1120 -800 0 0 {name=l28 sig_type=std_logic lab=stage2_p}
+C {devices/lab_pin.sym} 1120 -800 0 0 {name=l28 sig_type=std_logic lab=in3_p}
 C {devices/lab_pin.sym} 1160 -770 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1160 -800 0 1 {name=l30 sig_type=std_logic lab=vss}
 T {30 ps edges into 110 fF at tt} 1200 -810 0 0 0.25 0.25 {}
@@ -77,9 +77,9 @@ C {devices/lab_pin.sym} 40 -390 0 1 {name=l35 sig_type=std_logic lab=input_n}
 C {devices/lab_pin.sym} 40 -330 0 1 {name=l36 sig_type=std_logic lab=lop}
 T {0.25 pF, 4 % loss into stage 1} 100 -370 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 40 -160 0 0 {name=R21 w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 40 -190 0 1 {name=l37 sig_type=std_logic lab=trip}
+C {devices/lab_pin.sym} 40 -190 0 1 {name=l37 sig_type=std_logic lab=stage1_n}
 C {devices/lab_pin.sym} 40 -130 0 1 {name=l38 sig_type=std_logic lab=input_n}
-T {10 kohm from trip, 3 ns input recovery} 100 -170 0 0 0.25 0.25 {}
+T {10 kohm from its own output: stage 1 sits at its own trip} 100 -170 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 -360 0 0 {name=M21 l=0.13u w=15u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 -390 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 400 -360 0 0 {name=l42 sig_type=std_logic lab=input_n}
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 440 -270 0 1 {name=l45 sig_type=std_logic lab=stage1_n}
 C {devices/lab_pin.sym} 400 -240 0 0 {name=l46 sig_type=std_logic lab=input_n}
 C {devices/lab_pin.sym} 440 -210 0 1 {name=l47 sig_type=std_logic lab=foot_n}
 C {devices/lab_pin.sym} 440 -240 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {ratio 2, trip set by the replica} 480 -250 0 0 0.25 0.25 {}
+T {ratio 2: full swing into stage 2} 480 -250 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -360 0 0 {name=M23 l=0.13u w=14u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 -390 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 760 -360 0 0 {name=l50 sig_type=std_logic lab=stage1_n}
@@ -106,13 +106,13 @@ C {devices/lab_pin.sym} 800 -240 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {stage 1 fan-out under 1 for speed} 840 -250 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -360 0 0 {name=M25 l=0.13u w=16u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1160 -390 0 1 {name=l57 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1120 -360 0 0 {name=l58 sig_type=std_logic lab=stage2_n}
+C {devices/lab_pin.sym} 1120 -360 0 0 {name=l58 sig_type=std_logic lab=in3_n}
 C {devices/lab_pin.sym} 1160 -330 0 1 {name=l59 sig_type=std_logic lab=drive_n}
 C {devices/lab_pin.sym} 1160 -360 0 1 {name=l60 sig_type=std_logic lab=vdd}
 T {ratio 1.8: widest ss_cold swing} 1200 -370 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -240 0 0 {name=M26 l=0.13u w=9u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1160 -270 0 1 {name=l61 sig_type=std_logic lab=drive_n}
-C {devices/lab_pin.sym} 1120 -240 0 0 {name=l62 sig_type=std_logic lab=stage2_n}
+C {devices/lab_pin.sym} 1120 -240 0 0 {name=l62 sig_type=std_logic lab=in3_n}
 C {devices/lab_pin.sym} 1160 -210 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1160 -240 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {30 ps edges into 110 fF at tt} 1200 -250 0 0 0.25 0.25 {}
@@ -141,20 +141,6 @@ C {sg13g2_pr/rppd.sym} 40 380 0 0 {name=R1 w=1e-6 l=11.8e-6 model=rppd body=vss 
 C {devices/lab_pin.sym} 40 350 0 1 {name=l77 sig_type=std_logic lab=y_copy}
 C {devices/lab_pin.sym} 40 410 0 1 {name=l78 sig_type=std_logic lab=vss}
 T {3.1 kohm, 80 uA gives V_Y} 100 370 0 0 0.25 0.25 {}
-T {wire loads} 1000 100 0 0 0.3 0.3 {}
-T {stage 1 trip replica} 0 500 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 620 0 0 {name=M3 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 440 590 0 1 {name=l99 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 400 620 0 0 {name=l100 sig_type=std_logic lab=trip}
-C {devices/lab_pin.sym} 440 650 0 1 {name=l101 sig_type=std_logic lab=trip}
-C {devices/lab_pin.sym} 440 620 0 1 {name=l102 sig_type=std_logic lab=vdd}
-T {stage 1 fingers, input tied to output} 480 610 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 740 0 0 {name=M4 l=0.13u w=1.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 440 710 0 1 {name=l103 sig_type=std_logic lab=trip}
-C {devices/lab_pin.sym} 400 740 0 0 {name=l104 sig_type=std_logic lab=trip}
-C {devices/lab_pin.sym} 440 770 0 1 {name=l105 sig_type=std_logic lab=trip_foot}
-C {devices/lab_pin.sym} 440 740 0 1 {name=l106 sig_type=std_logic lab=vss}
-T {1.55 um finger: trip 4 mV low, stage 2 rests low} 480 730 0 0 0.25 0.25 {}
 T {LO-absent detector} 0 880 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 40 1000 0 0 {name=C13 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 40 970 0 1 {name=lC13a sig_type=std_logic lab=sense_p}
@@ -202,18 +188,6 @@ C {devices/lab_pin.sym} 400 1560 0 0 {name=lM7b sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 440 1590 0 1 {name=lM7c sig_type=std_logic lab=idle}
 C {devices/lab_pin.sym} 440 1560 0 1 {name=lM7d sig_type=std_logic lab=vdd}
 T {2x M6: 4x the resting M17 and M27 current} 480 1550 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1000 0 0 {name=M18 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1160 970 0 1 {name=lM18a sig_type=std_logic lab=stage2_p}
-C {devices/lab_pin.sym} 1120 1000 0 0 {name=lM18b sig_type=std_logic lab=idle}
-C {devices/lab_pin.sym} 1160 1030 0 1 {name=lM18c sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1160 1000 0 1 {name=lM18d sig_type=std_logic lab=vss}
-T {holds stage 2 low, drive_p rests high} 1200 990 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1140 0 0 {name=M28 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1160 1110 0 1 {name=lM28a sig_type=std_logic lab=stage2_n}
-C {devices/lab_pin.sym} 1120 1140 0 0 {name=lM28b sig_type=std_logic lab=idle}
-C {devices/lab_pin.sym} 1160 1170 0 1 {name=lM28c sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1160 1140 0 1 {name=lM28d sig_type=std_logic lab=vss}
-T {holds stage 2 low, drive_n rests high} 1200 1130 0 0 0.25 0.25 {}
 T {power-down} 780 500 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -660 0 0 {name=M19 l=0.13u w=60u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 -690 0 1 {name=l201 sig_type=std_logic lab=foot_p}
@@ -239,12 +213,6 @@ C {devices/lab_pin.sym} 400 -480 0 0 {name=l214 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 440 -450 0 1 {name=l215 sig_type=std_logic lab=stage1_n}
 C {devices/lab_pin.sym} 440 -480 0 1 {name=l216 sig_type=std_logic lab=vdd}
 T {holds stage 1 high when off} 480 -490 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 860 0 0 {name=M8 l=0.13u w=12.4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 440 830 0 1 {name=l217 sig_type=std_logic lab=trip_foot}
-C {devices/lab_pin.sym} 400 860 0 0 {name=l218 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 440 890 0 1 {name=l219 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 440 860 0 1 {name=l220 sig_type=std_logic lab=vss}
-T {eight times M4, as the footers: trip tracks stage 1} 480 850 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 380 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 350 0 1 {name=l221 sig_type=std_logic lab=gate_bias}
 C {devices/lab_pin.sym} 760 380 0 0 {name=l222 sig_type=std_logic lab=en_b}
@@ -256,10 +224,75 @@ C {devices/lab_pin.sym} 800 590 0 1 {name=l225 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 760 620 0 0 {name=l226 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 800 650 0 1 {name=l227 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 800 620 0 1 {name=l228 sig_type=std_logic lab=vdd}
-T {en inverter, drives M9 alone} 840 610 0 0 0.25 0.25 {}
+T {en inverter: M9, the feedback switches and the stage-3 clamps} 840 610 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 740 0 0 {name=M31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 710 0 1 {name=l229 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 760 740 0 0 {name=l230 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 800 770 0 1 {name=l231 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 800 740 0 1 {name=l232 sig_type=std_logic lab=vss}
 T {half the PMOS width, trip near vdd/2} 840 730 0 0 0.25 0.25 {}
+T {stage 3 coupling and self-bias} 1860 -1040 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 -920 0 0 {name=C14 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -950 0 1 {name=lC14a sig_type=std_logic lab=in3_p}
+C {devices/lab_pin.sym} 1900 -890 0 1 {name=lC14b sig_type=std_logic lab=stage2_p}
+T {0.39 pF: stage 3 takes stage 2's swing without its offset} 1960 -930 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1900 -720 0 0 {name=R12 w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1900 -750 0 1 {name=lR12a sig_type=std_logic lab=in3_p}
+C {devices/lab_pin.sym} 1900 -690 0 1 {name=lR12b sig_type=std_logic lab=fb_p}
+T {10 kohm from drive_p: stage 3 sits at its own trip} 1960 -730 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -920 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2300 -950 0 1 {name=lM33a sig_type=std_logic lab=fb_p}
+C {devices/lab_pin.sym} 2260 -920 0 0 {name=lM33b sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 2300 -890 0 1 {name=lM33c sig_type=std_logic lab=drive_p}
+C {devices/lab_pin.sym} 2300 -920 0 1 {name=lM33d sig_type=std_logic lab=vss}
+T {feedback switch, opens R12 when off} 2340 -930 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2280 -800 0 0 {name=M34 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2300 -830 0 1 {name=lM34a sig_type=std_logic lab=drive_p}
+C {devices/lab_pin.sym} 2260 -800 0 0 {name=lM34b sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 2300 -770 0 1 {name=lM34c sig_type=std_logic lab=fb_p}
+C {devices/lab_pin.sym} 2300 -800 0 1 {name=lM34d sig_type=std_logic lab=vdd}
+T {PMOS half of the switch: conducts near vdd/2 at ss} 2340 -810 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -680 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2300 -710 0 1 {name=lM18a sig_type=std_logic lab=in3_p}
+C {devices/lab_pin.sym} 2260 -680 0 0 {name=lM18b sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 2300 -650 0 1 {name=lM18c sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2300 -680 0 1 {name=lM18d sig_type=std_logic lab=vss}
+T {LO absent: stage 3 input low, drive_p rests high} 2340 -690 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -560 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2300 -590 0 1 {name=lM32a sig_type=std_logic lab=in3_p}
+C {devices/lab_pin.sym} 2260 -560 0 0 {name=lM32b sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 2300 -530 0 1 {name=lM32c sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2300 -560 0 1 {name=lM32d sig_type=std_logic lab=vss}
+T {off: stage 3 input low, no current with M33, M34 open} 2340 -570 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 -360 0 0 {name=C24 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -390 0 1 {name=lC24a sig_type=std_logic lab=in3_n}
+C {devices/lab_pin.sym} 1900 -330 0 1 {name=lC24b sig_type=std_logic lab=stage2_n}
+T {as C14} 1960 -370 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1900 -160 0 0 {name=R22 w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1900 -190 0 1 {name=lR22a sig_type=std_logic lab=in3_n}
+C {devices/lab_pin.sym} 1900 -130 0 1 {name=lR22b sig_type=std_logic lab=fb_n}
+T {as R12, from drive_n} 1960 -170 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -360 0 0 {name=M36 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2300 -390 0 1 {name=lM36a sig_type=std_logic lab=fb_n}
+C {devices/lab_pin.sym} 2260 -360 0 0 {name=lM36b sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 2300 -330 0 1 {name=lM36c sig_type=std_logic lab=drive_n}
+C {devices/lab_pin.sym} 2300 -360 0 1 {name=lM36d sig_type=std_logic lab=vss}
+T {as M33} 2340 -370 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2280 -240 0 0 {name=M37 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2300 -270 0 1 {name=lM37a sig_type=std_logic lab=drive_n}
+C {devices/lab_pin.sym} 2260 -240 0 0 {name=lM37b sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 2300 -210 0 1 {name=lM37c sig_type=std_logic lab=fb_n}
+C {devices/lab_pin.sym} 2300 -240 0 1 {name=lM37d sig_type=std_logic lab=vdd}
+T {as M34} 2340 -250 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -120 0 0 {name=M28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2300 -150 0 1 {name=lM28a sig_type=std_logic lab=in3_n}
+C {devices/lab_pin.sym} 2260 -120 0 0 {name=lM28b sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 2300 -90 0 1 {name=lM28c sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2300 -120 0 1 {name=lM28d sig_type=std_logic lab=vss}
+T {LO absent: drive_n rests high} 2340 -130 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 0 0 0 {name=M35 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2300 -30 0 1 {name=lM35a sig_type=std_logic lab=in3_n}
+C {devices/lab_pin.sym} 2260 0 0 0 {name=lM35b sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 2300 30 0 1 {name=lM35c sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2300 0 0 1 {name=lM35d sig_type=std_logic lab=vss}
+T {as M32} 2340 -10 0 0 0.25 0.25 {}
