@@ -8,18 +8,16 @@
 # -----------------------------------------------------------------------------
 # Type, total width and length in um, and fingers, as in lo_buffer.sch. The
 # lo_p chain is listed, and the lo_n chain repeats it with 2 for 1 in the
-# second character (M11 becomes M21, R14 becomes R24). Every position below
-# follows from this table, so a resized footer (M19, M8) is a one-line change.
+# second character (M11 becomes M21, R14 becomes R24), except that M32, M33
+# and M34 become M35, M36 and M37. Every position below follows from this
+# table, so a resized footer (M19) is a one-line change.
 
 set devices {
     M1    pmos  32    1     8
     M2    nmos  16    0.13  8
-    M3    pmos  3     0.13  2
-    M4    nmos  1.55  0.13  1
     M5    nmos  8     0.3   4
     M6    pmos  1     2     1
     M7    pmos  2     2     1
-    M8    nmos  12.4  0.13  8
     M9    nmos  2     0.13  1
     M30   pmos  1     0.13  1
     M31   nmos  0.5   0.13  1
@@ -31,16 +29,21 @@ set devices {
     M15   pmos  16    0.13  11
     M16   nmos  9     0.13  6
     M17   nmos  2     0.3   1
-    M18   nmos  3     0.13  2
+    M18   nmos  1     0.13  1
     M19   nmos  60    0.13  40
+    M32   nmos  0.5   0.13  1
+    M33   nmos  1     0.13  1
+    M34   pmos  2     0.13  1
 }
 
 # capacitor sides, and resistor type, width, total length and segments
 set capacitor_side(C11) 13
 set capacitor_side(C12) 14
 set capacitor_side(C13) 5
+set capacitor_side(C14) 16
 set resistor(R1)  {rppd  1   11.8 1}
 set resistor(R11) {rppd  0.5 19   2}
+set resistor(R12) {rppd  0.5 19   2}
 set resistor(R13) {rhigh 0.5 0.9  1}
 set resistor(R14) {rhigh 0.5 34   2}
 
@@ -89,8 +92,13 @@ proc tag {name layer u1 y1 u2 y2} {
 }
 
 # lo_n names from lo_p names, and the nets of the current chain
+array set partner {M32 M35 M33 M36 M34 M37}
+
 proc own {name} {
-    global side
+    global side partner
+    if {$side > 0 && [info exists partner($name)]} {
+        return $partner($name)
+    }
     if {$side > 0 && [regexp {^[MCR]1\d$} $name]} {
         return [string replace $name 1 1 2]
     }
@@ -277,9 +285,10 @@ proc stack {u y vias} {
     }
 }
 
-# Metal1 to TopMetal1 on a point, TopVia1 beside it on the outer side
-proc stack_to_topmetal {u y} {
-    stack $u $y {via1 via2 via3 via4}
+# vias stacked to Metal5 on a point (from Metal1 unless named), then
+# TopVia1 to TopMetal1 beside it on the outer side
+proc stack_to_topmetal {u y {vias {via1 via2 via3 via4}}} {
+    stack $u $y $vias
     rect metal5 [expr {$u - 0.3}] [expr {$y - 0.41}] [expr {$u + 1.22}] [expr {$y + 0.41}]
     rect via5 [expr {$u + 0.5}] [expr {$y - 0.31}] [expr {$u + 1.12}] [expr {$y + 0.31}]
     rect metal6 [expr {$u + 0.08}] [expr {$y - 0.82}] [expr {$u + 1.72}] [expr {$y + 0.82}]
@@ -306,26 +315,33 @@ proc bar_drop {u y} {
 }
 
 # A 0.5 um finger leaves no room between stripe and gate pad on Metal2, so
-# such a device is drawn without Metal2. Its gate pads are padded to the
-# Metal1 area, Via1 joins the bottom pad to a Metal2 line through it, its
-# source is tied to its own ring on Metal1 and its drain leaves upward on
-# Metal2 to y_out.
+# such a device, and a 1 um clamp beside one, is drawn without Metal2. Its
+# gate pads are padded to the Metal1 area, Via1 joins the bottom pad to a
+# Metal2 line through it, its source is tied to its own ring on Metal1 and
+# its drain leaves upward on Metal2 to y_out.
 proc small_device {name u y y_out} {
+    global finger_width
     set key [place $name $u $y conn_gates 0 viagate 0 viasrc 0 viadrn 0]
     set centre [middle $key]
     set gate   [gate_u $key 0]
     set drain  [stripe_u $key 0]
+    set pad    [expr {$finger_width($key) / 2.0 + 0.115}]
     foreach direction {-1 1} {
-        rect metal1 [expr {$gate - 0.25}] [expr {$centre + 0.365 * $direction}] \
-            [expr {$gate + 0.25}] [expr {$centre + 0.575 * $direction}]
+        rect metal1 [expr {$gate - 0.25}] [expr {$centre + $pad * $direction}] \
+            [expr {$gate + 0.25}] [expr {$centre + ($pad + 0.21) * $direction}]
     }
-    rect via1 [expr {$gate - 0.1}] [expr {$centre - 0.57}] [expr {$gate + 0.1}] [expr {$centre - 0.37}]
+    rect via1 [expr {$gate - 0.1}] [expr {$centre - $pad - 0.205}] [expr {$gate + 0.1}] [expr {$centre - $pad - 0.005}]
     rect metal1 [expr {[stripe_u $key 1] + 0.1}] [expr {$centre - 0.05}] \
         [expr {$u + [outline_width $key] - 0.05}] [expr {$centre + 0.15}]
     square via1 $drain $centre 0.1
     rect metal2 [expr {$drain - 0.1}] [expr {$centre - 0.15}] [expr {$drain + 0.1}] [expr {$y_out + 0.2}]
-    square via2 $drain $y_out 0.1
     return $key
+}
+
+# bottom gate bar of a small device, on its Via1
+proc small_bar {key} {
+    global finger_width
+    return [expr {[middle $key] - $finger_width($key) / 2.0 - 0.22}]
 }
 
 # -----------------------------------------------------------------------------
@@ -335,9 +351,14 @@ proc small_device {name u y y_out} {
 # lop and lon enter. The input capacitors stand above them with the sense
 # capacitors inside, and the detector devices below the sense capacitors and
 # on the axis. The three inverters of each chain follow in rows, stage 1 at
-# the bottom, each row with its PMOS on the inner side and its NMOS flush on
-# the outer side. The output capacitors fill the top edge, which faces the
-# quad. The shared parts stand on the axis in rows level with the chains.
+# the bottom, each row with its PMOS on the inner side and its NMOS right
+# beside it, so that every stage node spans one row of fingers. Outside the
+# vss rail the stage 3 coupling capacitor C14 stands level with the top row,
+# with the stage 2 riser and the in3 stack at its inner edge. Under it the
+# feedback switches M33 and M34 sit above the in3 line, the clamps M18 and
+# M32 below it, and R12 lies beneath the clamps. The output capacitors fill
+# the top edge, which faces the quad. The shared parts stand on the axis in
+# rows level with the chains.
 
 set gap(rows)  0.92
 set gap(wells) 1.0
@@ -354,22 +375,23 @@ set pmos_inner  [expr {$spine + 2.2}]
 set rows {
     {M10 M19}
     {M11 M12}
-    {M13 M14 M18}
+    {M13 M14}
     {M15 M16}
 }
 
-set chain_width 0
-foreach row $rows {
-    set width [expr {[outline_width [lindex $row 0]] + $gap(wells) - $gap(rings)}]
-    foreach name [lrange $row 1 end] {
+# the widest stage row sets the vss rail
+foreach row {1 2 3} {
+    set members [lindex $rows $row]
+    set width [expr {[outline_width [lindex $members 0]] + $gap(wells) - $gap(rings)}]
+    foreach name [lrange $members 1 end] {
         set width [expr {$width + $gap(rings) + [outline_width $name]}]
     }
-    set chain_width [expr {max($chain_width, $width)}]
+    set row_width($row) $width
 }
-set nmos_outer [expr {$pmos_inner + $chain_width}]
-set vss_rail   [expr {$nmos_outer + 0.8}]
+set stage_width [expr {max($row_width(1), $row_width(2), $row_width(3))}]
+set vss_rail    [expr {$pmos_inner + $stage_width + 0.8}]
 
-foreach key {C11 C12 C13} {
+foreach key {C11 C12 C13 C14} {
     set cap_size($key) [expr {$capacitor_side($key) + 1.2}]
 }
 set c11_inner [expr {$spine - 1.62}]
@@ -391,7 +413,21 @@ for {set row 1} {$row < [llength $rows]} {incr row} {
 }
 set chain_top [expr {$row_bottom(3) + [outline_height M15] + 0.08}]
 
-# the stage 1 gate line, which R11's heads and the trip line share
+# stage 3 feedback block, on the in3 line outside the vss rail
+set feedback_inner [expr {$vss_rail + 0.8}]
+set in3_line       [expr {$row_bottom(3) + 0.37}]
+set c14_bottom     [expr {$row_bottom(3) + 1.8}]
+set switch_bottom  [expr {$in3_line + 0.22}]
+set clamp_top      [expr {$in3_line - 0.67}]
+set r12_top        [expr {$in3_line - 3.36}]
+set r12_bottom     [expr {$r12_top - 2.6}]
+set outer          [expr {$feedback_inner + $cap_size(C14)}]
+set column(stage2) [expr {$feedback_inner + 0.4}]
+set column(in3)    [expr {$feedback_inner + 1.6}]
+set column(en)     [expr {$feedback_inner + 2.9}]
+set column(en_b)   [expr {$feedback_inner + 5.2}]
+
+# the stage 1 gate line, on which R11's heads stand
 set gate_y [expr {$row_bottom(1) + 0.37}]
 lassign $resistor(R11) - width length segments
 set r11_top       [expr {$gate_y - 0.71 + double($length) / $segments + 1.98}]
@@ -414,6 +450,7 @@ set r13_inner [expr {[outline_width M1] / 2.0 + 0.85}]
 set strap(vss)  [expr {$row_bottom(0) + 0.9}]
 set strap(idle) [expr {$row_bottom(2) + 0.07}]
 set strap(vdd)  [expr {$row_bottom(2) + 1.1}]
+set strap(en_b) [expr {$row_bottom(1) - 0.7}]
 set riser(vss)       -2.6
 set riser(en_b)      -1.19
 set riser(pbias)     0.0
@@ -428,12 +465,13 @@ load lo_buffer
 # -----------------------------------------------------------------------------
 
 proc chain {} {
-    global rows row_bottom pmos_inner nmos_outer gap cap_size c11_inner c13_inner c12_inner
+    global rows row_bottom pmos_inner gap cap_size c11_inner c13_inner c12_inner
     global r11_inner capacitor_side spine vdd_rail vss_rail output_bottom cell_top gate_y
     global edge_inner edge_outer edge_bottom edge_top finger_count centre_half strap
     global r14_inner r14_bottom inputs_bottom inputs_top chain_top idle_line r13_inner side
+    global feedback_inner in3_line c14_bottom switch_bottom clamp_top r12_top r12_bottom outer column
 
-    # devices, the PMOS of each row inside and the NMOS flush outside
+    # devices, the PMOS of each row inside and the NMOS beside it
     set row 0
     foreach members $rows {
         set name [lindex $members 0]
@@ -443,18 +481,18 @@ proc chain {} {
         } else {
             set keys [list [place $name $pmos_inner $row_bottom($row)]]
         }
-        set u $nmos_outer
-        foreach name [lreverse [lrange $members 1 end]] {
-            set u [expr {$u - [outline_width $name]}]
-            set keys [linsert $keys 1 [place $name $u $row_bottom($row)]]
-            set u [expr {$u - $gap(rings)}]
+        set u [expr {$edge_outer([lindex $keys 0]) + $gap(wells)}]
+        foreach name [lrange $members 1 end] {
+            set key [place $name $u $row_bottom($row)]
+            lappend keys $key
+            set u [expr {$edge_outer($key) + $gap(rings)}]
         }
         set row_keys($row) $keys
         incr row
     }
     lassign $row_keys(0) m10 m19
     lassign $row_keys(1) m11 m12
-    lassign $row_keys(2) m13 m14 m18
+    lassign $row_keys(2) m13 m14
     lassign $row_keys(3) m15 m16
 
     foreach key {C11 C13 C12} inner [list $c11_inner $c13_inner $c12_inner] \
@@ -467,42 +505,40 @@ proc chain {} {
     # -------------------------------------------------------------------------
     # Inverter rows
     # -------------------------------------------------------------------------
-    # Drain bands and gate lines start at the spine, where each stage output
-    # climbs on Metal3 to the next gate line.
+    # Stage 1 has its input line and its drain band from the spine, where its
+    # output climbs on Metal3 to the stage 2 gate line. The later bands and
+    # the stage 3 gate line span their own fingers only.
 
-    foreach row {1 2 3} {
+    foreach row {1 2 3} name {stage1 stage2 drive} {
         set keys  $row_keys($row)
         set first [lindex $keys 0]
         set gated [lindex $keys 1]
+        set start [expr {$row == 1 ? $spine - 0.2 : $edge_inner($first) + 0.3}]
         lassign [band_y $first high] low high
-        rect metal3 [expr {$spine - 0.2}] $low [expr {$edge_outer([lindex $keys end]) - 0.3}] $high
+        rect metal3 $start $low [expr {$edge_outer([lindex $keys end]) - 0.3}] $high
+        tag [net $name] metal3 $start $low [expr {$start + 0.4}] $high
         foreach key $keys {
             stripe_vias $key high 0
         }
+        set start [expr {$row == 3 ? [stripe_u $first 0] : $spine - 0.3}]
         lassign [bar_y $first] low high
-        rect metal2 [expr {$spine - 0.3}] $low [stripe_u $gated $finger_count($gated)] $high
+        rect metal2 $start $low [stripe_u $gated $finger_count($gated)] $high
         set gate_line($row) [list $low $high]
     }
-    foreach row {1 2 3} name {stage1 stage2 drive} {
-        lassign [band_y [lindex $row_keys($row) 0] high] low high
-        tag [net $name] metal3 [expr {$spine - 0.2}] $low [expr {$spine + 0.2}] $high
-    }
-    foreach row {1 2} {
-        lassign [band_y [lindex $row_keys($row) 0] high] low high
-        lassign $gate_line([expr {$row + 1}]) gate_low gate_high
-        rect metal3 [expr {$spine - 0.2}] $low [expr {$spine + 0.2}] [expr {$gate_high + 0.05}]
-        rect via2 [expr {$spine - 0.1}] $gate_low [expr {$spine + 0.1}] $gate_high
-    }
+    lassign [band_y $m11 high] low high
+    lassign $gate_line(2) gate_low gate_high
+    rect metal3 [expr {$spine - 0.2}] $low [expr {$spine + 0.2}] [expr {$gate_high + 0.05}]
+    rect via2 [expr {$spine - 0.1}] $gate_low [expr {$spine + 0.1}] $gate_high
 
     # -------------------------------------------------------------------------
     # Supplies
     # -------------------------------------------------------------------------
-    # Metal1 joins the inner sides of the PMOS rings and the outer sides of
-    # the NMOS rings, which ties the rings of M10 and M12 (source foot).
+    # Metal1 joins the inner sides of the PMOS rings, which ties M10's ring.
+    # M12's source is the foot, so its ring is strapped down to M19's.
 
     set ring_bottom [expr {$row_bottom(0) - 0.08}]
     rect metal1 [expr {$pmos_inner - 0.08}] $ring_bottom [expr {$pmos_inner + 0.08}] $chain_top
-    rect metal1 [expr {$nmos_outer - 0.08}] $ring_bottom [expr {$nmos_outer + 0.08}] $chain_top
+    rect metal1 [expr {$edge_outer($m12) - 0.08}] $edge_top($m19) [expr {$edge_outer($m12) + 0.08}] $edge_bottom($m12)
     rect metal4 [expr {$vdd_rail - 0.5}] $ring_bottom [expr {$vdd_rail + 0.5}] $chain_top
     rect metal4 [expr {$vss_rail - 0.5}] $r14_bottom [expr {$vss_rail + 0.5}] $chain_top
 
@@ -512,14 +548,12 @@ proc chain {} {
         rect metal3 [expr {$vdd_rail - 0.5}] $low $edge_inner($key) $high
         tap $vdd_rail $low $high
     }
-    foreach key [list $m19 $m14 $m18 $m16] {
+    foreach key [list $m19 $m14 $m16] {
         supply_band $key
         lassign [band_y $key low] low high
         rect metal3 $edge_outer($key) $low [expr {$vss_rail + 0.5}] $high
         tap $vss_rail $low $high
     }
-    lassign [band_y $m14 low] low high
-    rect metal3 $edge_outer($m14) $low $edge_inner($m18) $high
 
     foreach {name rail} [list vss $vss_rail vdd $vdd_rail] {
         rect via4 [expr {$rail - 0.35}] [expr {$strap($name) + 0.15}] \
@@ -533,7 +567,7 @@ proc chain {} {
     # sheet joins M19's drain band to M12's source band where they overlap.
 
     lassign [bar_y $m19] low high
-    rect metal2 $centre_half $low [expr {$vss_rail + 0.5}] $high
+    rect metal2 $centre_half $low $outer $high
 
     band $m19 high 0
     band $m12 low 1
@@ -548,6 +582,7 @@ proc chain {} {
     set drain [stripe_u $m10 0]
     set turn  [expr {$edge_top($m10) + 0.7}]
     set climb [expr {$drain + 0.4}]
+    square via2 $drain $turn 0.1
     rect metal3 [expr {$drain - 0.15}] [expr {$turn - 0.2}] [expr {$climb + 0.25}] [expr {$turn + 0.2}]
     lassign [band_y $m11 high] low high
     rect metal4 [expr {$climb - 0.25}] [expr {$turn - 0.2}] [expr {$climb + 0.25}] $high
@@ -558,22 +593,27 @@ proc chain {} {
     # Input
     # -------------------------------------------------------------------------
     # C11's top plate drops to the stage 1 gate line at the spine. R11 has
-    # both ends on that line's level, the input outside and trip inside.
+    # both ends on that line's level, the input outside and the stage 1
+    # output inside, which climbs on Metal3 to the stage 1 drain band.
 
     stack_to_topmetal $spine $gate_y
     rect metal6 [expr {$spine - 0.3}] [expr {$inputs_top - 1.2}] [expr {$spine + 1.72}] [expr {$gate_y + 0.82}]
 
     lassign [resistor R11 $r11_inner [expr {$gate_y - 0.71}] 0] columns ends
-    lassign $columns trip input
+    lassign $columns output input
     set r11_bottom [expr {[lindex $ends 0] - 0.71}]
     head $input $gate_y
-    head $trip $gate_y
+    head $output $gate_y
     lassign $gate_line(1) low high
     rect metal2 $input $low $spine $high
     tag [net input] metal2 [expr {$input + 0.3}] $low [expr {$input + 0.7}] $high
-    rect metal2 $centre_half $low $trip $high
     lassign $ends - far
-    rect metal1 [expr {$trip - 0.23}] [expr {$far - 0.08}] [expr {$input + 0.23}] [expr {$far + 0.08}]
+    rect metal1 [expr {$output - 0.23}] [expr {$far - 0.08}] [expr {$input + 0.23}] [expr {$far + 0.08}]
+
+    square via2 $output $gate_y 0.1
+    lassign [band_y $m11 high] low high
+    rect metal3 [expr {$output - 0.15}] [expr {$gate_y - 0.2}] [expr {$output + 0.15}] $high
+    rect metal3 $output $low $spine $high
 
     # R11's ring down to the vss strap
     set ring [expr {$r11_inner + 0.3}]
@@ -615,16 +655,138 @@ proc chain {} {
     pin [net lo] metal6 [expr {$c12_inner + 0.8}] [expr {$cell_top - 0.8}] [expr {$c12_inner + 2.8}] $cell_top
 
     # -------------------------------------------------------------------------
-    # Stage 2 hold: idle from its strap to M18's bottom bar
+    # Stage 3 coupling
     # -------------------------------------------------------------------------
+    # The stage 2 drain band runs out past the vss rail and rises on Metal4
+    # into C14's bottom plate. The stage 3 gate line runs on as the in3 line,
+    # and the in3 stack takes it up into C14's top plate.
 
+    generate [own C14] cap_cmim $feedback_inner $c14_bottom $cap_size(C14) 0 \
+        w $capacitor_side(C14) l $capacitor_side(C14)
+
+    set u $column(stage2)
+    lassign [band_y $m14 high] low high
+    rect metal3 [expr {$edge_outer($m14) - 0.3}] $low [expr {$u + 0.25}] $high
+    rect via3 [expr {$u - 0.1}] [expr {$low + 0.1}] [expr {$u + 0.1}] [expr {$high - 0.1}]
+    rect metal4 [expr {$u - 0.25}] $low [expr {$u + 0.25}] [expr {$in3_line + 0.75}]
+    square via4 $u [expr {$in3_line + 0.5}] 0.1
+    rect metal5 [expr {$u - 0.3}] [expr {$in3_line + 0.2}] [expr {$u + 0.3}] [expr {$c14_bottom + 1.0}]
+
+    set u $column(in3)
+    stack_to_topmetal $u $in3_line {via2 via3 via4}
+    rect metal6 [expr {$u + 0.08}] [expr {$in3_line - 0.82}] [expr {$u + 1.72}] [expr {$c14_bottom + 1.6}]
+
+    # -------------------------------------------------------------------------
+    # Stage 3 self-bias
+    # -------------------------------------------------------------------------
+    # The clamps hang below the in3 line with their drains on it, and R12
+    # lies beneath them with its in3 head stubbed up to the line. The
+    # switches stand above the line: the stage 3 drain band reaches M33 on
+    # Metal3 and M34 on Metal4, and their fb stripes drop on Metal3 to R12's
+    # other head.
+
+    set m18 [small_device M18 [expr {$feedback_inner + 1.0}] \
+        [expr {$clamp_top - [outline_height M18]}] $in3_line]
+    set m32 [small_device M32 [expr {$edge_outer($m18) + $gap(rings)}] \
+        [expr {$clamp_top - [outline_height M32]}] $in3_line]
+    set m33 [place M33 [expr {$feedback_inner + 3.0}] $switch_bottom]
+    set m34 [place M34 [expr {$edge_outer($m33) + $gap(wells)}] $switch_bottom]
+    bar_stub $m33 top
+    bar_stub $m34 top
+
+    lassign $gate_line(3) low high
+    rect metal2 [stripe_u $m16 $finger_count($m16)] $low [expr {[stripe_u $m32 0] + 0.1}] $high
+    tag [net in3] metal2 [expr {$edge_outer($m16) + 0.3}] $low [expr {$edge_outer($m16) + 0.7}] $high
+
+    lassign [resistor R12 $feedback_inner $r12_bottom 1] heights ends
+    lassign $heights fb in3
+    lassign $ends head_u far
+    head $head_u $in3
+    head $head_u $fb
+    rect metal1 [expr {$far - 0.08}] [expr {$fb - 0.18}] [expr {$far + 0.08}] [expr {$in3 + 0.18}]
+    rect metal2 [expr {$head_u - 0.1}] $in3 [expr {$head_u + 0.1}] $in3_line
+
+    # drive_p to the switches
+    set y [expr {$in3_line + 1.31}]
+    lassign [band_y $m16 high] low high
+    set u [stripe_u $m33 0]
+    rect metal3 [expr {$edge_outer($m16) - 0.3}] $low [expr {$u + 0.11}] $high
+    square via2 $u $y 0.1
+    square via3 $u $y 0.1
+    rect metal4 [expr {$u - 0.25}] $low [expr {[stripe_u $m34 0] + 0.25}] $high
+    set u [stripe_u $m34 0]
+    rect metal3 [expr {$u - 0.15}] [expr {$y - 0.3}] [expr {$u + 0.15}] [expr {$y + 0.3}]
+    square via2 $u $y 0.1
+    square via3 $u $y 0.1
+
+    # fb_p from the switches to R12
+    foreach key [list $m33 $m34] {
+        set u [stripe_u $key 1]
+        square via2 $u [expr {$in3_line + 1.1}] 0.1
+        rect metal3 [expr {$u - 0.1}] [expr {$fb - 0.1}] [expr {$u + 0.1}] [expr {$in3_line + 1.25}]
+    }
+    rect metal3 [expr {$head_u - 0.15}] [expr {$fb - 0.1}] [expr {[stripe_u $m34 1] + 0.1}] [expr {$fb + 0.1}]
+    square via2 $head_u $fb 0.1
+    tag [net fb] metal3 [expr {$head_u + 0.3}] [expr {$fb - 0.1}] [expr {$head_u + 0.7}] [expr {$fb + 0.1}]
+
+    # en up from its line in row 0 to M33's bottom bar
+    set u $column(en)
+    lassign [bar_y $m33] low high
+    set top [expr {($low + $high) / 2.0}]
+    rect metal2 [expr {$u - 0.15}] $low [gate_u $m33 0] $high
+    lassign [bar_y $m19] low high
+    set bottom [expr {($low + $high) / 2.0}]
+    foreach y [list $bottom $top] {
+        bar_drop $u $y
+        square via3 $u $y 0.1
+    }
+    rect metal4 [expr {$u - 0.25}] [expr {$bottom - 0.25}] [expr {$u + 0.25}] [expr {$top + 0.25}]
+
+    # en_b up from its strap to the bottom bars of M32 and M34
+    set u $column(en_b)
+    lassign [bar_y $m34] low high
+    set top [expr {($low + $high) / 2.0}]
+    rect metal2 [expr {$u - 0.15}] $low [gate_u $m34 0] $high
+    set y [small_bar $m32]
+    rect metal2 [expr {[gate_u $m32 0] - 0.15}] [expr {$y - 0.1}] [expr {$u + 0.15}] [expr {$y + 0.1}]
+    foreach y [list $y $top] {
+        bar_drop $u $y
+        square via3 $u $y 0.1
+    }
+    rect metal4 [expr {$u - 0.25}] $strap(en_b) [expr {$u + 0.25}] [expr {$top + 0.25}]
+    square via4 $u [expr {$strap(en_b) + 0.2}] 0.1
+
+    # idle down from its strap to M18's bottom bar
     set u [gate_u $m18 0]
-    lassign [bar_y $m18] low high
-    set y [expr {($low + $high) / 2.0}]
+    set y [small_bar $m18]
+    rect metal2 [expr {$u - 0.25}] [expr {$y - 0.15}] [expr {$u + 0.25}] [expr {$y + 0.15}]
     bar_drop $u $y
     square via3 $u $y 0.1
-    rect metal4 [expr {$u - 0.25}] [expr {$y - 0.25}] [expr {$u + 0.25}] [expr {$strap(idle) + 0.6}]
+    rect metal4 [expr {$u - 0.25}] [expr {$strap(idle) + 0.05}] [expr {$u + 0.25}] [expr {$y + 0.25}]
     rect via4 [expr {$u - 0.1}] [expr {$strap(idle) + 0.2}] [expr {$u + 0.1}] [expr {$strap(idle) + 0.4}]
+
+    # rings of the clamps and M33 to R12's, and R12's to the vss rail
+    foreach key [list $m18 $m32] {
+        set u [expr {$edge_inner($key) + 0.18}]
+        rect metal1 [expr {$u - 0.08}] $r12_top [expr {$u + 0.08}] $edge_bottom($key)
+    }
+    set u [expr {$edge_outer($m33) - 0.2}]
+    rect metal1 [expr {$u - 0.08}] $edge_top($m32) [expr {$u + 0.08}] $edge_bottom($m33)
+    set y [expr {$r12_bottom + 0.46}]
+    rect metal1 $vss_rail [expr {$y - 0.15}] $feedback_inner [expr {$y + 0.15}]
+    stack $vss_rail $y {via1 via2 via3}
+
+    # M34's ring up from the vdd strap
+    set u $edge_outer($m34)
+    set y [expr {$in3_line + 2.2}]
+    rect metal1 [expr {$u - 0.15}] [expr {$y - 0.25}] [expr {$u + 0.15}] [expr {$y + 0.25}]
+    rect metal2 [expr {$u - 0.1}] [expr {$y - 0.3}] [expr {$u + 0.1}] [expr {$y + 0.45}]
+    rect metal3 [expr {$u - 0.15}] [expr {$y - 0.3}] [expr {$u + 0.15}] [expr {$y + 0.3}]
+    foreach via {via1 via2 via3} {
+        square $via $u $y 0.1
+    }
+    rect metal4 [expr {$u - 0.25}] [expr {$strap(vdd) + 0.25}] [expr {$u + 0.25}] [expr {$y + 0.25}]
+    square via4 $u [expr {$strap(vdd) + 0.5}] 0.1
 
     # -------------------------------------------------------------------------
     # Detector
@@ -688,20 +850,18 @@ set side 1
 # -----------------------------------------------------------------------------
 # Shared lines
 # -----------------------------------------------------------------------------
-# en and trip cross the axis on the bar level of rows 0 and 1, and Metal5
-# straps carry vss, vdd and idle across the cell.
+# en crosses the axis on the bar level of row 0, and Metal5 straps carry
+# vss, vdd, idle and en_b across the cell.
 
 lassign [bar_y M19] low high
 rect metal2 [expr {-$centre_half}] $low $centre_half $high
-set trip_line [list [expr {$gate_y - 0.1}] [expr {$gate_y + 0.1}]]
-rect metal2 [expr {-$centre_half}] [lindex $trip_line 0] $centre_half [lindex $trip_line 1]
-tag trip metal2 -0.2 [lindex $trip_line 0] 0.2 [lindex $trip_line 1]
 
-set outer [expr {$vss_rail + 0.5}]
 rect metal5 [expr {-$outer}] $strap(vss) $outer [expr {$strap(vss) + 1.0}]
 rect metal5 [expr {-$outer}] $strap(vdd) $outer [expr {$strap(vdd) + 1.0}]
 set reach [expr {[gate_u M28 0] + 0.25}]
 rect metal5 [expr {-$reach}] $strap(idle) $reach [expr {$strap(idle) + 0.6}]
+set reach [expr {$column(en_b) + 0.25}]
+rect metal5 [expr {-$reach}] $strap(en_b) $reach [expr {$strap(en_b) + 0.4}]
 
 # -----------------------------------------------------------------------------
 # Detector on the axis
@@ -765,34 +925,20 @@ stack $riser(pbias) [expr {$m6_bottom + 0.37}] {via2 via3}
 stack $riser(pbias) [expr {$edge_top($m7) - 0.37}] {via2 via3}
 
 # -----------------------------------------------------------------------------
-# en inverter and trip replica
+# en inverter
 # -----------------------------------------------------------------------------
-# M8, M31 and M30 stand on the en line, M4 over M8 and M3 over M30 on the
-# trip line. Painted NWell bridges the 0.5 um between the wells of M30 and
-# M3, which are shorter than the chain rows.
+# M31 and M30 stand on the en line. M31's ring is tied to the vss line.
 
 set en_b_line [expr {$row_bottom(1) - 0.65}]
 set m31 [small_device M31 -0.765 $row_bottom(0) [expr {$en_b_line + 0.2}]]
-set m8  [place M8 [expr {$edge_inner($m31) - $gap(rings) - [outline_width M8]}] $row_bottom(0)]
 set m30 [place M30 1.765 $row_bottom(0)]
-set m4  [place M4 [expr {$edge_outer($m8) - [outline_width M4]}] $row_bottom(1)]
-set m3  [place M3 1.765 $row_bottom(1)]
 bar_stub $m30 top
-bar_stub $m4 top
+square via2 [stripe_u $m31 0] [expr {$en_b_line + 0.2}] 0.1
 
-supply_band $m8
-lassign [band_y $m8 low] low high
-rect metal3 $edge_outer($m8) $low $edge_inner($m31) $high
+lassign [band_y $m31 low] low high
+rect metal3 [expr {$riser(vss) - 0.3}] $low $edge_inner($m31) $high
 ring_tap $edge_inner($m31) $low $high
 tap $riser(vss) $low $high
-band $m8 high 0
-band $m4 low 1
-lassign [band_y $m8 high] low high
-tag trip_foot metal3 [expr {$edge_inner($m8) + 0.3}] $low [expr {$edge_inner($m8) + 0.7}] $high
-lassign [band_y $m8 high] low
-lassign [band_y $m4 low] - high
-rect metal3 [expr {$edge_inner($m4) + 0.3}] $low [expr {$edge_outer($m4) - 0.3}] $high
-rect metal1 [expr {$edge_outer($m4) - 0.08}] $edge_top($m8) [expr {$edge_outer($m4) + 0.08}] $edge_bottom($m4)
 
 # M30: drain up to the en_b line, source on a pad to the vdd line
 set y [middle $m30]
@@ -804,33 +950,17 @@ square via2 $u $y 0.1
 rect metal3 [expr {$u - 0.1}] [expr {$y - 0.2}] [expr {$edge_outer($m30) + 0.3}] [expr {$y + 0.2}]
 ring_tap $edge_outer($m30) [expr {$y - 0.2}] [expr {$y + 0.2}]
 square via3 $u $y 0.1
-rect nwell [expr {$edge_inner($m30) - 0.46}] [expr {$edge_top($m30)}] \
-    [expr {$edge_outer($m30) + 0.46}] [expr {$edge_bottom($m3)}]
 
 rect metal3 [expr {$riser(en_b) - 0.15}] $en_b_line [stripe_u $m30 0] [expr {$en_b_line + 0.4}]
 square via3 $riser(en_b) [expr {$en_b_line + 0.2}] 0.1
+square via4 $riser(en_b) [expr {$strap(en_b) + 0.2}] 0.1
 tag en_b metal3 0.2 $en_b_line 0.6 [expr {$en_b_line + 0.4}]
-
-# M4 and M3 tie their drains to their top bars
-foreach key [list $m4 $m3] {
-    set u [stripe_u $key 0]
-    set gate [gate_u $key 0]
-    lassign [band_y $key high] low high
-    lassign [top_bar_y $key] bar_low bar_high
-    rect via2 [expr {$u - 0.1}] [expr {$low + 0.06}] [expr {$u + 0.1}] [expr {$high - 0.06}]
-    rect metal3 [expr {$u - 0.1}] $low [expr {$gate + 0.15}] [expr {$bar_high + 0.05}]
-    rect via2 [expr {$gate - 0.1}] $bar_low [expr {$gate + 0.1}] $bar_high
-}
-band $m3 high 0
-supply_band $m3
-lassign [band_y $m3 low] low high
-tap $riser(vdd) $low $high
 
 # -----------------------------------------------------------------------------
 # Gate bias replica
 # -----------------------------------------------------------------------------
-# M9 and M2 share the row above the trip replica, with R1 and then M1
-# above them. M1's drain band reaches both R13 heads.
+# M9 and M2 share the level of the chains' second stage, with R1 and then
+# M1 above them. M1's drain band reaches both R13 heads.
 
 set m9 [place M9 -3.6 $row_bottom(2)]
 set m2 [place M2 [expr {$edge_outer($m9) + $gap(rings)}] $row_bottom(2)]
