@@ -30,11 +30,11 @@ rsrcn rfsn rfn 50
 * LO at exactly 5.5 GHz, starting mid-edge at its own average
 xlosrc lop lon lo_source
 
-* LO coupling capacitors start near their running charge, each drive node near
-* its average (0.52 to 0.74 vdd over the corners). The window opens at 100 ns,
+* LO coupling capacitors start near their running charge, each drive node at
+* its average, half the supply within 3 %. The window opens at 100 ns,
 * after the gate bias and both quasi-floating gates have recovered from the
 * LO-absent state that the run starts in.
-.ic v(xdut.xlo.drive_p)={0.6*vdd} v(xdut.xlo.drive_n)={0.6*vdd}
+.ic v(xdut.xlo.drive_p)={0.5*vdd} v(xdut.xlo.drive_n)={0.5*vdd}
 
 .save v(rfp) v(rfn) v(ifp) v(ifn) i(vdd) v(xdut.lo_p) v(xdut.lo_n)
 + v(xdut.cm) v(xdut.xcore.xload.tail) v(xdut.xcore.xload.centre)

@@ -21,7 +21,7 @@ rsrcn rfn 0 50
 xlosrc lop lon lo_source
 
 * LO coupling capacitors start at their running charge
-.ic v(xdut.xlo.drive_p)={0.6*vdd} v(xdut.xlo.drive_n)={0.6*vdd}
+.ic v(xdut.xlo.drive_p)={0.5*vdd} v(xdut.xlo.drive_n)={0.5*vdd}
 
 .save v(ifp) v(ifn) v(xdut.lo_p) v(xdut.lo_n)
 

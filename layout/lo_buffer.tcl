@@ -14,7 +14,7 @@
 
 set devices {
     M1    pmos  32    1     8
-    M2    nmos  16    0.13  8
+    M2    nmos  9     0.13  5
     M5    nmos  8     0.3   4
     M6    pmos  1     2     1
     M7    pmos  2     2     1

@@ -131,12 +131,12 @@ C {devices/lab_pin.sym} 400 220 0 0 {name=l70 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 440 250 0 1 {name=l71 sig_type=std_logic lab=gate_bias}
 C {devices/lab_pin.sym} 440 220 0 1 {name=l72 sig_type=std_logic lab=vdd}
 T {80 uA, recharges both gates at LO start} 480 210 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 380 0 0 {name=M2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 380 0 0 {name=M2 l=0.13u w=9u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 350 0 1 {name=l73 sig_type=std_logic lab=gate_bias}
 C {devices/lab_pin.sym} 400 380 0 0 {name=l74 sig_type=std_logic lab=gate_bias}
 C {devices/lab_pin.sym} 440 410 0 1 {name=l75 sig_type=std_logic lab=y_copy}
 C {devices/lab_pin.sym} 440 380 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {quad switch at 5 uA/um, above turn-on for ss Ron} 480 370 0 0 0.25 0.25 {}
+T {switch replica at 9 uA/um: gate high level with 50 % drives} 480 370 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 40 380 0 0 {name=R1 w=1e-6 l=11.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 40 350 0 1 {name=l77 sig_type=std_logic lab=y_copy}
 C {devices/lab_pin.sym} 40 410 0 1 {name=l78 sig_type=std_logic lab=vss}

@@ -52,7 +52,7 @@ rsrcn rfsn rfn 50
 xlosrc lop lon lo_source
 
 * LO coupling capacitors start near their running charge
-.ic v(xlo.drive_p)={0.6*vdd} v(xlo.drive_n)={0.6*vdd}
+.ic v(xlo.drive_p)={0.5*vdd} v(xlo.drive_n)={0.5*vdd}
 
 .save v(rfsp) v(rfsn) v(rfp) v(rfn) v(ifp) v(ifn) i(vxp) i(vxn)
 
