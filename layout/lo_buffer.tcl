@@ -442,7 +442,7 @@ set m7_bottom [expr {$m5_bottom + [outline_height M5] + $gap(rows)}]
 set idle_line [expr {$m7_bottom - 0.46}]
 
 # M1 sits over R1, and R13 beside M1 clear of its well
-set r1_bottom [expr {$row_bottom(2) + [outline_height M2] + $gap(cells)}]
+set r1_bottom [expr {$row_bottom(2) + max([outline_height M2], [outline_height M9]) + $gap(cells)}]
 set m1_bottom [expr {$r1_bottom + 2.12 + 0.85}]
 set r13_inner [expr {[outline_width M1] / 2.0 + 0.85}]
 
