@@ -43,11 +43,12 @@ The blocks are listed in the table below.
 =============  ==================================================================
 block          content
 =============  ==================================================================
-lo_buffer      per phase an AC-coupled input, a first inverter biased at its
-               trip point by a shared replica, two tapered inverters and a
-               0.3 pF coupling onto the quad gate, biased through 3 kohm from
-               a switch replica at 5 uA/um; an LO-absent detector; drawn,
-               but simulated in the mixer from its schematic (section 10)
+lo_buffer      per phase three inverters, the first and the last AC
+               coupled and each biased from its own output through 10 kohm,
+               and a 0.3 pF coupling onto the quad gate, biased through
+               3 kohm from a switch replica at 9 uA/um; an LO-absent
+               detector; drawn, but simulated in the mixer from its
+               schematic (section 10)
 switch_quad    four sg13_lv_nmos, 16 um by 0.13 um, drawn
 ccii           PMOS input pair with an NMOS mirror load, a Miller-compensated
                class-AB X stage (NMOS 40 um, PMOS 50 um on a quasi-floating
@@ -240,14 +241,17 @@ LO buffer's 0.3 pF change, which the held-quad ac bench does not contain.
    40 ohm at half-supply overdrive, small against the 75 ohm Rs and the
    29 ohm of Crf at 5.5 GHz. The gates are AC-coupled from the last inverter
    of each LO chain through 0.3 pF and biased through 3 kohm from a switch
-   replica that runs at 5 uA/um with its source at a copy of V_Y, so the
+   replica that runs at 9 uA/um with its source at a copy of V_Y, so the
    switches see the same overdrive at every corner. A bias nearer threshold
    reduces the overlap of a pair but raises the on-resistance by more. The
    0.3 pF coupling holds the running gate peak under the 1.5 V limit of the
-   lv devices at ss, -40 C and 1.32 V (1.48 V in section 4), at a cost of
-   about 0.35 dB of gain against 0.8 pF. The first inverter of each chain is
-   held at its trip point by a shared replica through 10 kohm, so that a few
-   millivolts of offset cannot stall the chain at the slow corners.
+   lv devices at ss, -40 C and 1.32 V (GPEAK V in section 4), at a cost of
+   about 0.35 dB of gain against 0.8 pF. The first and the last inverter of
+   each chain are AC coupled and biased through 10 kohm from their own
+   outputs, so each sits at its own trip point and the offsets of the stages
+   before it do not carry on. Stage 2 is DC coupled from stage 1. Under
+   mismatch at ss_cold and ss_cold_lowrc every sample converts at 10 dB or
+   more (row conversion_gain_mismatch, section 4).
 
 5.3 IF load and common-mode feedback
    Each Z node is loaded by a 750 ohm rppd to a centre node. A fixed 80 uA
@@ -265,10 +269,11 @@ LO buffer's 0.3 pF change, which the held-quad ac bench does not contain.
 -----------------------------------------------
 
 6.1 Start-up and the LO-absent state
-   With the LO absent an LO-absent detector holds both final inverters high,
-   so both drive nodes rest high and the quad gates sit at the replica bias.
+   With the LO absent an LO-absent detector holds the input of both final
+   inverters at vss, so both drive nodes rest high and the quad gates sit at
+   the replica bias.
    An LO start can then only pull the gates down, and the RF nodes stay at V_Y.
-   The first inverter of each chain still idles near its trip point, so the
+   The first two inverters of each chain still idle near their trip points, so the
    supply current with the LO absent is 3.73 mA at tt and 5.46 mA at ff_hot
    (startup bench, CI run of commit 7d8067e).
 
@@ -286,9 +291,11 @@ LO buffer's 0.3 pF change, which the held-quad ac bench does not contain.
    With en low every mirror of the bias cell is off: pbias is pulled to vdd,
    nbias and iref to vss, and iref then sinks the reference current, if the
    reference is left running, instead of rising to vdd. The CCIIs, the IF load
-   and the replicas carry no current. Each LO chain stops with its first
-   stage's footer off and its output held high, so both drives rest high, and
-   the gate bias is pulled to vss, so every quad gate sits at vss. In each CCII
+   and the gate-bias replica carries no current. Each LO chain stops with its
+   first stage's footer off and its output held high. The last stage's input
+   is held at vss with its bias switch open, so both drives rest high with no
+   current in the bias resistor, and the gate bias is pulled to vss, so every
+   quad gate sits at vss. In each CCII
    pq is pulled to vdd and pg is joined to pq, so the X and Z devices are off.
    The reference divider of the common-mode amplifier is cut at its foot, and
    the amplifier's output is pulled to vss. en drives one inverter in each
@@ -469,9 +476,9 @@ switch_quad    10.56 by 6.72 um  71.0 um2     2 by 2 grid, each LO phase on one
                                               diagonal, shared guard rings
 ccii           103.52 by 46.29   4791.9 um2   common-centroid X and Z arrays,
                um                             interdigitated input pair and mirror
-lo_buffer      78.30 by 49.44    3871.2 um2   both chains drawn by one procedure as
+lo_buffer      88.82 by 49.44    4391.3 um2   both chains drawn by one procedure as
                um                             mirror images about the cell's axis,
-                                              shared replicas on the axis
+                                              shared replica and detector on the axis
 if_load        76.88 by 69.65    5354.7 um2   RL halves interdigitated with end
                um                             dummies, divider units common-centroid,
                                               CMFB pair ABBA with dummies
@@ -480,26 +487,26 @@ bias           77.49 by 55.18    4275.9 um2   reference and tail mirror (M1, M2)
                                               diode and its copies interdigitated
 =============  ================  ===========  =====================================
 
-The five cells cover 18365 um2 once each. The mixer's quad, two CCIIs, IF
-load and bias cell cover 19285 um2, and with the LO buffer 23157 um2. Each cell's block row is given below, from the CI run
+The five cells cover 18885 um2 once each. The mixer's quad, two CCIIs, IF
+load and bias cell cover 19285 um2, and with the LO buffer 23677 um2. Each cell's block row is given below, from the CI run
 named in section 4, on the extracted cell.
 
 =============  ==========================================  ============  =========  =========  =========
 cell           row                                         limit         tt         ss_cold    ff_hot
 =============  ==========================================  ============  =========  =========  =========
-lo_buffer      gate swing into the quad's gate load (V)    >= 0.6        0.929      0.028      1.046
+lo_buffer      gate swing into the quad's gate load (V)    >= 0.6        0.884      0.149      1.015
 switch_quad    on-resistance of each switch (ohm)          <= 150        69.8       132.7      55.7
 ccii           X impedance at 25 MHz (ohm)                 <= 60         35.2       29.8       40.1
 if_load        differential transimpedance, 25 MHz (ohm)   1200 to 1750  1459       1586       1332
 bias           Y voltage (V)                               0.22 to 0.28  0.250      0.260      0.236
 =============  ==========================================  ============  =========  =========  =========
 
-The drawn LO buffer carries 15 to 25 fF of wiring on each stage node,
-mostly between the finger stripes of its own devices, against the 5 fF its
-schematic once estimated. At ss and 1.08 V its second stage can no longer
-pull up within half an LO period, and the chain stalls: the gate swing is
-0.028 V at ss_cold, and the mixer with it in place converted at -16.6 dB at
-ss_cold (design notes, 2.15). Both stay listed in signoff/pending.
+The drawn LO buffer carries 16 to 22 fF of wiring on each stage node,
+mostly between the finger stripes of its own devices, against none in its
+schematic. At ss and 1.08 V its stages no longer gain enough at 5.5 GHz, and
+the chain stalls: the gate swing is 0.149 V at ss_cold, and the mixer with
+it in place converted at MIXDRAWN (design notes, 2.15). Both stay listed in
+signoff/pending.
 
 Every matched array of the CCII is common-centroid in its gate positions,
 and the layout script stops on an order that is not. M9's odd finger leaves
@@ -583,7 +590,8 @@ signoff/pending where they gate a row.
   and no wire resistance or inductance is modelled.
 * The noise figure is an estimate from .noise with the quad held, not a
   periodic noise analysis.
-* Mismatch is simulated only for the offset, at tt.
+* Mismatch is simulated only for the offset and the gate drift at tt, and
+  for the conversion gain at ss_cold and ss_cold_lowrc.
 * The IF response plot predates the 0.3 pF gate coupling; the held-quad ac
   bench does not contain the LO buffer.
 * The 4.1 dB gap between the two third-order products at ff_hot was not

@@ -260,6 +260,61 @@ corner.
    loads, and both the block row and the mixer with the drawn cell stay in
    signoff/pending.
 
+   Redrawn with the chain of 2.16, the stage nodes carry 16 to 22 fF
+   (in3_p 17.9 fF), and the cell swings the gate by 0.149 V at ss_cold,
+   0.884 V at tt and 1.015 V at ff_hot (signoff run signoff/lo_buffer.toml,
+   extracted). On the schematic of 2.16 with these loads added, the gate
+   swung 0.08 V at ss_cold, 0.07 to 0.24 V with every stage AC coupled and
+   up to 0.26 V with stages 1 and 2 twice as wide (lo_swing, nominal
+   sample), so the drawn chain needs less wiring on its stage nodes.
+
+2.16 Chain stalled under mismatch at ss and -40 C
+   Only the first inverter of each chain was held at its trip point, by a
+   shared replica through 10 kohm, and stages 2 and 3 were DC coupled. The
+   mismatch between the replica and each first stage, and between the
+   trip points of the stages, moved the duty of every stage output until
+   stage 2 no longer reached stage 3's trip within a half period. With the
+   mismatch models at ss_cold the LO buffer alone swung each gate by 0.34 to
+   0.85 V over 20 samples, six of them under 0.6 V (lo_swing, schematic). In
+   the worst sample the first stage swung 0.12 to 1.12 V around 0.64 V,
+   stage 2 sat low for most of each period and the drive node moved only
+   from 0.74 to 1.15 V. The mixer converted at 6.91 to 13.43 dB over 10 samples,
+   two of them under 10 dB (conversion bench, signoff sim at ss_cold, four
+   cells extracted, LO buffer schematic, before the change). Row
+   conversion_gain_mismatch now holds every sample at ss_cold and
+   ss_cold_lowrc to 10 dB.
+
+   Each first stage is now biased through 10 kohm from its own output, and
+   stage 3 is AC coupled from stage 2 through 0.39 pF and biased through
+   10 kohm from its own output, so that no stage passes the offset of the one
+   before it to the next. The replica is gone. The chains below were run on
+   the schematic in the lo_swing bench at ss_cold over 20 mismatch samples.
+
+   ==  ===========================================================  ==============
+   no  change                                                       gate swing
+   ==  ===========================================================  ==============
+   1   stages 2 and 3 AC coupled (0.15 pF) and self-biased,         0.58 to 0.61 V
+       replica kept on stage 1
+   2   stage 2 alone AC coupled and self-biased                     0.70 to 0.75 V
+   3   stage 3 alone AC coupled and self-biased                     0.70 to 0.78 V
+   4   as 3, with stage 1 self-biased from its own output (kept)    0.69 to 0.73 V
+   ==  ===========================================================  ==============
+
+   The fourth has the least spread. Stage 3's self-bias runs through a
+   transmission gate (M33, M34), so that with en low its input can be held
+   at vss and drive_p rests high with no current in R12. The LO-absent
+   detector now holds the stage 3 inputs low in place of the stage 2 outputs.
+   In the mixer the fourth converted at 11.93 to 12.58 dB over 10 samples at
+   ss_cold and 11.20 to 11.88 dB at ss_cold_lowrc (conversion bench, signoff
+   sim, four cells extracted). Each drive node now runs at 50 % duty around
+   half the supply, so the gates' high level fell and the gain dropped by
+   0.3 to 0.7 dB against the DC-coupled chain (10.94 dB at ss, 85 C, 1.08 V
+   with bcs passives). The switch replica M2 was narrowed from 16 um to
+   9 um, so that it runs at 9 uA/um. That raised the gate bias and gave
+   12.97, 12.38 and 11.64 dB at ss_cold, ss_cold_lowrc and that point, with
+   a running gate peak of 1.458 V at ss, -40 C, 1.32 V (nominal samples, same
+   bench). Section 4 of the datasheet gives the figures of the CI run.
+
 3. IF load and bias
 -------------------
 

@@ -481,3 +481,10 @@ and by the clean-clone CI run named in the README. No limit was eased.
      - Both slips are planted in the layout script and the schematic alike,
        so that LVS still matches and the extracted load carries them
      - faults if_load_double_length and if_load_rhigh on row iip3_ss_hot
+   * - 39
+     - The LO chain stalled under mismatch at ss_cold, two of ten samples
+       under 10 dB (6.91 dB)
+     - serious
+     - First and last stages biased from their own outputs (design notes,
+       2.16)
+     - row conversion_gain_mismatch
