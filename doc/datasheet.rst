@@ -505,7 +505,8 @@ The drawn LO buffer carries 16 to 22 fF of wiring on each stage node,
 mostly between the finger stripes of its own devices, against none in its
 schematic. At ss and 1.08 V its stages no longer gain enough at 5.5 GHz, and
 the chain stalls: the gate swing is 0.149 V at ss_cold, and the mixer with
-it in place converted at MIXDRAWN (design notes, 2.15). Both stay listed in
+it in place converted at 2.50 dB at ss_cold and 6.46 dB at ss, 85 C,
+1.08 V (conversion bench, design notes 2.15). Both stay listed in
 signoff/pending.
 
 Every matched array of the CCII is common-centroid in its gate positions,

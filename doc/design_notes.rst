@@ -263,7 +263,9 @@ corner.
    Redrawn with the chain of 2.16, the stage nodes carry 16 to 22 fF
    (in3_p 17.9 fF), and the cell swings the gate by 0.149 V at ss_cold,
    0.884 V at tt and 1.015 V at ff_hot (signoff run signoff/lo_buffer.toml,
-   extracted). On the schematic of 2.16 with these loads added, the gate
+   extracted). The mixer with it in place converted at 2.50 dB at ss_cold
+   and 6.46 dB at ss, 85 C, 1.08 V (conversion bench, signoff sim with the
+   drawn LO buffer). On the schematic of 2.16 with these loads added, the gate
    swung 0.08 V at ss_cold, 0.07 to 0.24 V with every stage AC coupled and
    up to 0.26 V with stages 1 and 2 twice as wide (lo_swing, nominal
    sample), so the drawn chain needs less wiring on its stage nodes.
