@@ -122,7 +122,7 @@ ff_hot         ff       1.32 V  85 C     bcs
 ----------
 
 Every figure in this section comes from one run of ``bash .ci/run`` on a
-clean clone of commit 7d8067e, that is ``signoff run signoff/blovey.toml``
+clean clone of commit 63f4a30, that is ``signoff run signoff/blovey.toml``
 with the switching quad, both CCIIs, the IF load and the bias cell simulated
 from their extracted layouts (capacitance only) and the LO buffer from its
 schematic, which carries no wire loads (section 10). Every bench LO runs at
@@ -133,33 +133,32 @@ are given below.
 =======================================  ===========  =========  =========  =============  =========  =========  ==============
 row                                      limit        tt         ss_cold    ss_cold_lowrc  ss_hot     ff_hot     source
 =======================================  ===========  =========  =========  =============  =========  =========  ==============
-conversion gain, -30 dBm, 25 MHz         >= 10 dB     14.09      12.95      12.05          12.24      13.98      four cells
+conversion gain, -30 dBm, 25 MHz         >= 10 dB     14.24      12.97      12.38          12.25      14.14      four cells
                                                                                                                  extracted
 IF -3 dB bandwidth, quad held (MHz)      >= 150 MHz   386.1      329.1      419.9          319.3      397.2      as above
 X-node impedance at 25 MHz (ohm)         <= 60 ohm    34.5       30.2       28.5           47.4       38.6       as above
 phase margin, each CCII loop (deg)       >= 55 deg    70.7       74.8       71.2           72.6       69.1       as above
 phase margin, CMFB loop (deg)            >= 55 deg    74.1       76.6       68.4           82.7       70.6       as above
-start-up settling (ns)                   <= 300 ns    146.9      242.8      204.4          222.6      133.1      as above
-output offset, mean +/- 3 sigma (mV)     +/- 100 mV   -40.0                                                      as above,
-                                                      to 42.2                                                    30 samples
-supply power, LO buffer included (mW)    <= 7.5 mW    6.82                                                       as above
-IIP3, two -30 dBm tones (dBm)            >= 0 dBm     +5.90      +3.77      +4.17          +3.87      +6.09      model
-model gain minus transistor gain (dB)    +/- 1 dB     -0.002     -0.030     -0.018         -0.008     -0.011     model
+start-up settling (ns)                   <= 300 ns    146.4      242.6      204.4          222.7      133.3      as above
+output offset, mean +/- 3 sigma (mV)     +/- 100 mV   -41.3                                                      as above,
+                                                      to 43.3                                                    30 samples
+supply power, LO buffer included (mW)    <= 7.5 mW    6.86                                                       as above
+IIP3, two -30 dBm tones (dBm)            >= 0 dBm     +5.45      +4.02      +4.79          +3.66      +5.72      model
+model gain minus transistor gain (dB)    +/- 1 dB     -0.008     -0.025     -0.017         -0.007     -0.013     model
 DSB NF, estimate, stretch (dB)           <= 25 dB     16.7       17.3       16.9           17.6       16.7       four cells
                                                                                                                  extracted,
                                                                                                                  estimate
-LO component at the IF output (stretch)  <= 2 mV      0.00005                                                    as above
+LO component at the IF output (stretch)  <= 2 mV      0.00004                                                    as above
 =======================================  ===========  =========  =========  =============  =========  =========  ==============
 
 The CMFB margin is the lower of two loads, 0.5 pF across the outputs and
 1 pF from each output to ground. Every row of the specification is met at
 the five corners. The gain spreads 2.0 dB over them, the least on a locked
-corner being 12.05 dB at ss_cold_lowrc, and 11.66 dB at ss, 85 C and
-1.08 V with bcs passives (row conversion_gain_hot_low). Against the landing
-before the power-down pin, the gain at ss_hot rose from 10.56 to 12.24 dB
-and the IIP3 there from +2.09 to +3.87 dBm, mostly because the LO buffer's
-schematic lost its estimated wire loads when the cell was drawn. The drawn
-LO buffer does not reach these figures (section 10).
+corner being 12.25 dB at ss_hot, and 11.64 dB at ss, 85 C and 1.08 V with
+bcs passives (row conversion_gain_hot_low). Over 10 fixed-seed mismatch
+samples the gain is 12.71 to 13.21 dB at ss_cold and 12.10 to 12.60 dB at
+ss_cold_lowrc (row conversion_gain_mismatch). The drawn LO buffer does not
+reach these figures (section 10).
 
 .. image:: plots/conversion_gain.png
 
@@ -171,22 +170,24 @@ The project's own rows in the same run are given below.
 =========================================  ==========  =========  =========  =============  =========  =========
 row                                        limit       tt         ss_cold    ss_cold_lowrc  ss_hot     ff_hot
 =========================================  ==========  =========  =========  =============  =========  =========
-supply current, en low (uA)                <= 1 uA     0.85
-the same, leakage (uA)                     <= 20 uA                                                    2.42
-wake-up from en rising (ns), not met       <= 300 ns   316.5      364.9      332.9          349.8      282.5
-quad gate peak, power-down and wake-up     <= 1.5 V    1.280      1.219      1.141          1.283      1.203
-IIP3 on transistors, -30 dBm, worse        >= 0 dBm    +5.92      +3.79      +4.17          +3.89      +6.11
+supply current, en low (uA)                <= 1 uA     0.75
+the same, leakage (uA)                     <= 20 uA                                                    2.34
+wake-up from en rising (ns), not met       <= 300 ns   316.5      358.5      329.6          349.3      282.6
+quad gate peak, power-down and wake-up     <= 1.5 V    1.279      1.284      1.213          1.231      1.239
+IIP3 on transistors, -30 dBm, worse        >= 0 dBm    +5.47      +4.03      +4.80          +3.68      +5.73
 product (dBm)
-model IIP3 less transistor IIP3 (dB)       +/- 1 dB    -0.017     -0.013     -0.008         -0.017     -0.015
-model IIP3 at ss_hot alone (dBm)           >= 0 dBm                                         +3.87
-quad gate peak, supply ramp and LO start   <= 1.5 V    1.280      1.219      1.146          1.190      1.203
-quad gate peak, LO running                 <= 1.5 V    1.292      1.209      1.127          1.199      1.207
-the same at 1.32 V (ss_cold only)          <= 1.5 V               1.470
-conversion gain at 85 C (dB)               >= 10 dB                          11.66
+model IIP3 less transistor IIP3 (dB)       +/- 1 dB    -0.018     -0.012     -0.012         -0.018     -0.016
+model IIP3 at ss_hot alone (dBm)           >= 0 dBm                                         +3.66
+quad gate peak, supply ramp and LO start   <= 1.5 V    1.280      1.199      1.146          1.167      1.214
+quad gate peak, LO running                 <= 1.5 V    1.281      1.203      1.145          1.172      1.219
+the same at 1.32 V (ss_cold only)          <= 1.5 V               1.458
+conversion gain at 85 C (dB)               >= 10 dB                          11.64
 (ss_cold_lowrc only)
-end drift before en falls (mV)             <= 0.5 mV   0.022      0.121      0.021          0.110      0.009
-gate average move, conversion (mV)         <= 10 mV    0.021      0.023      0.020          0.030      0.025
-gate average move, offset, 30 samples      <= 10 mV    0.065
+conversion gain, least of 10 mismatch      >= 10 dB               12.71      12.10
+samples (dB)
+end drift before en falls (mV)             <= 0.5 mV   0.022      0.121      0.022          0.110      0.009
+gate average move, conversion (mV)         <= 10 mV    0.022      0.019      0.017          0.030      0.028
+gate average move, offset, 30 samples      <= 10 mV    0.030
 (mV)
 =========================================  ==========  =========  =========  =============  =========  =========
 
@@ -199,15 +200,15 @@ X-to-output transimpedance at 25 MHz (kohm)    2.93       3.03       2.68       
 CCII loop unity-gain frequency (MHz)           260.7      310.7      297.3          209.3      226.1
 CMFB loop unity-gain frequency (MHz)           8.0        8.5        10.6           4.5        8.1
 IF output common mode (V)                      0.600      0.540      0.539          0.542      0.659
-supply current, LO absent (mA)                 3.73       2.73       2.88           2.86       5.46
-supply current, en low (uA)                    0.85       0.70       0.53           1.12       2.42
-wake-up drift, last 40 ns of the run (mV)      2.26       11.24      3.17           5.02       1.10
+supply current, LO absent (mA)                 3.89       2.88       3.06           2.99       5.61
+supply current, en low (uA)                    0.75       0.62       0.46           0.99       2.34
+wake-up drift, last 40 ns of the run (mV)      2.25       6.41       2.88           4.91       1.10
 =============================================  =========  =========  =============  =========  =========
 
 The wake-up drift is the change of the LO-period means of the settling nodes
-over the last 40 ns of the run, 400 ns after en rises. Where it exceeds the
-10 mV band the wake-up figure is judged against values that are still
-moving, so it is a lower bound there (ss_cold).
+over the last 40 ns of the run, 400 ns after en rises. It stays inside the
+10 mV band at every corner, but at ss_cold the wake-up figure is judged
+against values that still move by 6.41 mV.
 
 .. image:: plots/if_response.png
 
@@ -245,7 +246,7 @@ LO buffer's 0.3 pF change, which the held-quad ac bench does not contain.
    switches see the same overdrive at every corner. A bias nearer threshold
    reduces the overlap of a pair but raises the on-resistance by more. The
    0.3 pF coupling holds the running gate peak under the 1.5 V limit of the
-   lv devices at ss, -40 C and 1.32 V (GPEAK V in section 4), at a cost of
+   lv devices at ss, -40 C and 1.32 V (1.458 V in section 4), at a cost of
    about 0.35 dB of gain against 0.8 pF. The first and the last inverter of
    each chain are AC coupled and biased through 10 kohm from their own
    outputs, so each sits at its own trip point and the offsets of the stages
@@ -271,21 +272,22 @@ LO buffer's 0.3 pF change, which the held-quad ac bench does not contain.
 6.1 Start-up and the LO-absent state
    With the LO absent an LO-absent detector holds the input of both final
    inverters at vss, so both drive nodes rest high and the quad gates sit at
-   the replica bias.
-   An LO start can then only pull the gates down, and the RF nodes stay at V_Y.
-   The first two inverters of each chain still idle near their trip points, so the
-   supply current with the LO absent is 3.73 mA at tt and 5.46 mA at ff_hot
-   (startup bench, CI run of commit 7d8067e).
+   the replica bias. An LO start can then only pull the gates down, and the
+   RF nodes stay at V_Y. The first two inverters of each chain still idle
+   near their trip points, so the supply current with the LO absent is
+   3.89 mA at tt and 5.61 mA at ff_hot (startup bench, CI run of commit
+   63f4a30).
 
    The startup bench ramps the supply and the reference over 100 ns with the
    LO absent and starts the LO at 500 ns. The start-up figures are read up to
    700 ns, where en falls. It judges settling
    within 10 mV on the IF common mode, both X nodes, both quasi-floating gates,
    the Y node, both bias lines and the gate bias. The slowest locked corner is
-   ss_cold at 242.8 ns, against 300 ns, then ss_hot at 222.6 ns. The LO
-   settles within 19 ns of its start at every locked corner. The gate peak over the ramp,
-   the idle state and the LO start is 1.280 V at most on the locked corners,
-   and the running gate peak is 1.470 V at ss, -40 C, 1.32 V.
+   ss_cold at 242.6 ns, against 300 ns, then ss_hot at 222.7 ns. The LO
+   settles within 21 ns of its start at every locked corner. The gate peak
+   over the ramp, the idle state and the LO start is 1.280 V at most on the
+   locked corners, and the running gate peak is 1.458 V at ss, -40 C,
+   1.32 V.
 
 6.2 Power-down and wake-up
    With en low every mirror of the bias cell is off: pbias is pulled to vdd,
@@ -315,17 +317,17 @@ LO buffer's 0.3 pF change, which the held-quad ac bench does not contain.
    their last 40 ns before the run ends at 1400 ns. en is driven from 200 ohm
    with 100 ps edges.
 
-   The power-down and wake-up figures of the CI run of commit 7d8067e are
+   The power-down and wake-up figures of the CI run of commit 63f4a30 are
    given below (startup bench, four cells extracted and the LO buffer's
    schematic).
 
    ===================================  ==========  =========  =========  =============  =========  =========
    figure                               limit       tt         ss_cold    ss_cold_lowrc  ss_hot     ff_hot
    ===================================  ==========  =========  =========  =============  =========  =========
-   supply current, en low (uA)          1 (tt),     0.85       0.70       0.53           1.12       2.42
+   supply current, en low (uA)          1 (tt),     0.75       0.62       0.46           0.99       2.34
                                         20 (ff_hot)
-   wake-up (ns)                         <= 300      316.5      364.9      332.9          349.8      282.5
-   quad gate peak (V)                   <= 1.5      1.280      1.219      1.141          1.283      1.203
+   wake-up (ns)                         <= 300      316.5      358.5      329.6          349.3      282.6
+   quad gate peak (V)                   <= 1.5      1.279      1.284      1.213          1.231      1.239
    ===================================  ==========  =========  =========  =============  =========  =========
 
    Wake-up misses 300 ns at four corners and stays in signoff/pending. The
@@ -528,7 +530,7 @@ the centre gate.
 
 Two rules of the kit that the DRC deck does not check as written are
 measured by ``make kit-rules`` on the five cells in the CI run of commit
-7d8067e. The latch-up tie distance (LU.b) is 1.44 um in switch_quad,
+63f4a30. The latch-up tie distance (LU.b) is 1.44 um in switch_quad,
 lo_buffer and if_load, 2.44 um in bias and 3.44 um in ccii, against 20 um.
 The closest spacing beside a wide line (Mn.e) is 0.245 um on Metal3 in ccii
 and if_load, against 0.24 um, and 0.250 um on Metal1 in bias, against
@@ -557,16 +559,20 @@ if_load_rhigh          IF load resistors R1 and R2 on rhigh where    iip3_ss_hot
                        rppd is needed, drawn and in the schematic
 =====================  ============================================  ===========================
 
-In the CI run of commit 7d8067e all four were caught. The Miller fault took
-the CCII margin to 40.5 degrees at ss_hot. The two load slips, planted in
-the layout script and the schematic alike so that LVS still matches and
-the extracted load carries them, lowered the model's IIP3 at ss_hot to
--0.16 dBm (twice the length) and -3.66 dBm (rhigh), against the 0 dBm of
-row iip3, which row iip3_ss_hot holds at that corner alone so that each
-slip costs one model run (design notes, 8.5). The whole CI run took 58.3
-minutes on 8 cores, over the 30 minutes aimed at: the spec check took
-2435 s, with the startup bench's 1400 ns run (700 ns with the LO) starting
-after the 30 offset samples, and the faults 946 s (design notes, 9). The
+The three faults of signoff/blovey.toml were run alone on a clean clone of
+commit 63f4a30 (``signoff run signoff/blovey.toml --only faults``), and each
+was caught. The Miller fault took the CCII margin to 40.5 degrees at
+ss_hot. The two load slips, planted in the layout script and the schematic
+alike so that LVS still matches and the extracted load carries them,
+lowered the model's IIP3 at ss_hot to -0.17 dBm (twice the length) and
+-3.55 dBm (rhigh), against the 0 dBm of row iip3, which row iip3_ss_hot
+holds at that corner alone so that each slip costs one model run (design
+notes, 8.5). quad_missing_via belongs to signoff/switch_quad.toml, whose
+cell has not changed since the CI run of commit 7d8067e, where LVS caught
+it. In a clean-clone run of commit a3ad838, with the same circuits and
+benches, the spec check alone took 4505 s, over the 30 minutes aimed at for
+the whole run, with 20 mismatch runs of the conversion bench and the
+startup bench's 1400 ns runs (design notes, 9). The
 Python tests cover the tone and phasor DFT with its coherence check (a tone
 5.5 kHz off is refused), the cubic and pole fits (known values, a swapped
 sign, a factor of two, both orders of the tones, the worse of two unequal
@@ -580,10 +586,11 @@ model against its own equations in Icarus, with en low and high.
 The items below were not done, or not met, and are listed in
 signoff/pending where they gate a row.
 
-* Wake-up takes 282.5 to 364.9 ns against 300 ns (section 6.2).
+* Wake-up takes 282.6 to 358.5 ns against 300 ns (section 6.2).
 * The drawn LO buffer stalls at ss and 1.08 V, so the mixer is simulated
   with the LO buffer's schematic, which carries no wire loads (section 10).
-* The CI run takes 58.3 minutes on 8 cores against an aim of 30.
+* The CI run takes longer than its 30 minute aim on 8 cores: the spec
+  check alone took 75 minutes (run of commit a3ad838).
 * The kit deck's wide-line spacing check is shielded, and ``make kit-rules``
   stands in for it.
 * The top level is not drawn, so Crf, Rs and the wiring between the cells

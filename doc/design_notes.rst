@@ -906,8 +906,14 @@ samples, and the faults 946 s, in which both load slips rerun the model
 bench at ss_hot side by side. In plain ngspice runs of the startup deck cut
 to 1000 ns at tt, the extracted IF load added 8 % and the extracted bias
 cell 2 % to the run time against their schematics (636, 588 and 625 s on
-shared cores). The aim of 30 minutes stays listed in signoff/pending with
-the figure of 58.3 minutes.
+shared cores).
+
+The conversion gain over 10 mismatch samples at ss_cold and ss_cold_lowrc
+(2.16) adds 20 conversion runs of about 8 minutes each. In a clean-clone
+run of commit a3ad838 the spec check took 4505 s, and the model bench's
+two-tone run at tt and ff_hot passed its 30 minute time-out while the rest
+of the check shared the cores, so that time-out is now 45 minutes. The
+aim of 30 minutes stays listed in signoff/pending.
 
 10. Power-down
 --------------
