@@ -559,19 +559,20 @@ if_load_rhigh          IF load resistors R1 and R2 on rhigh where    iip3_ss_hot
                        rppd is needed, drawn and in the schematic
 =====================  ============================================  ===========================
 
-The three faults of signoff/blovey.toml were run alone on a clean clone of
-commit 63f4a30 (``signoff run signoff/blovey.toml --only faults``), and each
-was caught. The Miller fault took the CCII margin to 40.5 degrees at
-ss_hot. The two load slips, planted in the layout script and the schematic
+The three faults of signoff/blovey.toml were also run alone on a clean
+clone of commit 63f4a30 (``signoff run signoff/blovey.toml --only faults``),
+beside the CI run. Each faulty copy failed its row, but that run ended in an
+error, because its own clean run of the same rows had not finished after
+60 minutes on the shared cores. The Miller fault took the CCII margin to
+40.5 degrees at ss_hot. The two load slips, planted in the layout script and the schematic
 alike so that LVS still matches and the extracted load carries them,
 lowered the model's IIP3 at ss_hot to -0.17 dBm (twice the length) and
 -3.55 dBm (rhigh), against the 0 dBm of row iip3, which row iip3_ss_hot
 holds at that corner alone so that each slip costs one model run (design
 notes, 8.5). quad_missing_via belongs to signoff/switch_quad.toml, whose
 cell has not changed since the CI run of commit 7d8067e, where LVS caught
-it. In a clean-clone run of commit a3ad838, with the same circuits and
-benches, the spec check alone took 4505 s, over the 30 minutes aimed at for
-the whole run, with 20 mismatch runs of the conversion bench and the
+it. In the CI run of commit 63f4a30 the spec check alone took 4293 s,
+over the 30 minutes aimed at for the whole run, with 20 mismatch runs of the conversion bench and the
 startup bench's 1400 ns runs (design notes, 9). The
 Python tests cover the tone and phasor DFT with its coherence check (a tone
 5.5 kHz off is refused), the cubic and pole fits (known values, a swapped
@@ -590,7 +591,7 @@ signoff/pending where they gate a row.
 * The drawn LO buffer stalls at ss and 1.08 V, so the mixer is simulated
   with the LO buffer's schematic, which carries no wire loads (section 10).
 * The CI run takes longer than its 30 minute aim on 8 cores: the spec
-  check alone took 75 minutes (run of commit a3ad838).
+  check alone took 71.6 minutes (CI run of commit 63f4a30).
 * The kit deck's wide-line spacing check is shielded, and ``make kit-rules``
   stands in for it.
 * The top level is not drawn, so Crf, Rs and the wiring between the cells

@@ -912,7 +912,8 @@ The conversion gain over 10 mismatch samples at ss_cold and ss_cold_lowrc
 (2.16) adds 20 conversion runs of about 8 minutes each. In a clean-clone
 run of commit a3ad838 the spec check took 4505 s, and the model bench's
 two-tone run at tt and ff_hot passed its 30 minute time-out while the rest
-of the check shared the cores, so that time-out is now 45 minutes. The
+of the check shared the cores, so that time-out is now 45 minutes. In the
+clean-clone CI run of commit 63f4a30 the spec check took 4293 s. The
 aim of 30 minutes stays listed in signoff/pending.
 
 10. Power-down
