@@ -587,8 +587,8 @@ signoff/pending where they gate a row.
 * Wake-up takes 282.6 to 358.5 ns against 300 ns (section 6.2).
 * The drawn LO buffer stalls at ss and 1.08 V, so the mixer is simulated
   with the LO buffer's schematic, which carries no wire loads (section 10).
-* The CI run takes longer than its 30 minute aim on 8 cores: the spec
-  check alone took 71.6 minutes (CI run of commit 63f4a30).
+* The CI run takes 90.9 minutes on 8 cores against an aim of 30 (CI run of
+  commit 63f4a30).
 * The kit deck's wide-line spacing check is shielded, and ``make kit-rules``
   stands in for it.
 * The top level is not drawn, so Crf, Rs and the wiring between the cells

@@ -20,7 +20,7 @@ Blovey is a 5.5 GHz double-balanced passive downconversion mixer for the 5 GHz W
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 63f4a30 with an empty HOME, that is `signoff run signoff/blovey.toml` with the switching quad, both CCIIs, the IF load and the bias cell simulated from their extracted layouts (capacitance only) and the LO buffer from its schematic, with estimated wire loads on the nets between the cells. The LO buffer is drawn too, but the drawn cell stalls at ss and 1.08 V (below), so the mixer's rows are judged with its schematic, which carries no wire loads and is therefore optimistic against the drawn cell. Every bench LO runs at exactly 5.5 GHz. IIP3 and the model's gain error come from the real-number model (model/blovey.sv) with parameters extracted in the same run. The column "worst" gives the lowest margin over the five locked corners (tt; ss_cold, ss at 1.08 V and -40 C with wcs passives; ss_cold_lowrc, the same with bcs passives; ss_hot, ss at 1.08 V and 85 C with wcs passives; ff_hot, ff at 1.32 V and 85 C with bcs passives). doc/datasheet.rst gives every corner. Blovey's spec check took 71.6 minutes of that run on 8 cores, against an aim of 30 minutes for the whole run, and left open only wake-up, which is listed in `signoff/pending`.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 63f4a30 with an empty HOME, that is `signoff run signoff/blovey.toml` with the switching quad, both CCIIs, the IF load and the bias cell simulated from their extracted layouts (capacitance only) and the LO buffer from its schematic, with estimated wire loads on the nets between the cells. The LO buffer is drawn too, but the drawn cell stalls at ss and 1.08 V (below), so the mixer's rows are judged with its schematic, which carries no wire loads and is therefore optimistic against the drawn cell. Every bench LO runs at exactly 5.5 GHz. IIP3 and the model's gain error come from the real-number model (model/blovey.sv) with parameters extracted in the same run. The column "worst" gives the lowest margin over the five locked corners (tt; ss_cold, ss at 1.08 V and -40 C with wcs passives; ss_cold_lowrc, the same with bcs passives; ss_hot, ss at 1.08 V and 85 C with wcs passives; ff_hot, ff at 1.32 V and 85 C with bcs passives). doc/datasheet.rst gives every corner. That run took 90.9 minutes on 8 cores against an aim of 30 minutes (71.6 of them in blovey's spec check), and ended SIGNOFF OPEN on blovey and lo_buffer, with every failing item listed in `signoff/pending`, and SIGNOFF PASS on switch_quad, ccii, if_load and bias.
 
 | row | limit | tt | worst (corner) | bench | source |
 |---|---|---|---|---|---|
@@ -61,7 +61,7 @@ Every row of the specification is met at the five locked corners, and every proj
 
 All five leaf cells are drawn. Each is signed off alone by its own configuration in the same CI run, with zero DRC errors in the kit's deck, an LVS match and one row of its own: the LO buffer's gate swing (0.88 V at tt), the quad's on-resistance, the CCII's X impedance, the IF load's transimpedance (1459 ohm at tt) and the Y voltage (0.250 V at tt). The drawn LO buffer swings the quad gates by only 0.149 V at ss_cold: its stage nodes carry 16 to 22 fF of wiring, which leaves its inverters too little gain at 5.5 GHz at ss and 1.08 V. With it in place the mixer converted at 2.50 dB at ss_cold, so the mixer keeps the schematic, and both items stay in `signoff/pending` (doc/design_notes.rst, 2.15). `make kit-rules` measures two kit rules on all five GDS files: the latch-up tie distance (1.44 to 3.44 um against 20 um) and the spacing beside a wide line (0.245 um or more on Metal3, against 0.24 um). The three planted faults of signoff/blovey.toml were caught in that run: the CCII's Miller capacitor returned to x (phase_margin_ccii, 40.5 deg at ss_hot), and two slips of the IF load, planted in its layout script and schematic alike, against row iip3_ss_hot: the load resistors at twice their length (-0.17 dBm) and on rhigh where rppd is needed (-3.55 dBm). The fourth, a missing Via2 on the quad, belongs to signoff/switch_quad.toml, whose cell has not changed since LVS caught it in the CI run of commit 7d8067e. The top level (Crf, Rs and the wiring between the cells) stays hand-written SPICE with estimated wire loads.
 
-Still listed in `signoff/pending`: wake-up, the drawn LO buffer's block row and its place in the mixer, the CI time (the spec check alone took 71.6 minutes, against the 30 minute aim for the whole run), and the kit deck's shielded wide-line spacing check, for which `make kit-rules` stands in.
+Still listed in `signoff/pending`: wake-up, the drawn LO buffer's block row and its place in the mixer, the CI time (90.9 minutes against the 30 minute aim), and the kit deck's shielded wide-line spacing check, for which `make kit-rules` stands in.
 
 ## Set-up and use
 
