@@ -76,7 +76,8 @@ pin      direction  function
 =======  =========  ==========================================================
 rfp      input      RF input, positive, 100 ohm differential source
 rfn      input      RF input, negative
-lop      input      LO input, positive, 0 dBm from 100 ohm differential
+lop      input      LO input, positive, at least 0 dBm from 100 ohm
+                    differential (section 3)
 lon      input      LO input, negative
 ifp      output     IF output, positive, common mode near vdd/2
 ifn      output     IF output, negative
@@ -99,11 +100,18 @@ supply                  1.2 V, 1.08 to 1.32 V
 temperature             -40 to 85 C
 RF                      5.525 GHz, -30 dBm available from 100 ohm
                         differential (two -30 dBm tones for IIP3)
-LO                      5.5 GHz, 0 dBm available from 100 ohm differential,
-                        trapezoid with 25 ps edges and 50 % duty
+LO                      5.5 GHz, at least 0 dBm available from 100 ohm
+                        differential, trapezoid with 25 ps edges and 50 %
+                        duty; every figure is taken at 0 dBm
 IF load                 0.5 pF differential
 reference               20 uA from vdd
 ======================  ======================================================
+
+The LO level is a minimum. Below it the LO chain can stall at ss and
+1.08 V, where its inverters have the least gain at 5.5 GHz; the drawn
+LO buffer, whose stage nodes carry 16 to 22 fF more than the schematic's,
+stalls there even at 0 dBm (section 10). No run of the present chain
+below 0 dBm is on record, so this datasheet supports no lower level.
 
 The five corners of the sign-off run are listed below. All dBm figures are
 available power from the 100 ohm differential source.
@@ -207,8 +215,10 @@ wake-up drift, last 40 ns of the run (mV)      2.25       6.41       2.88       
 
 The wake-up drift is the change of the LO-period means of the settling nodes
 over the last 40 ns of the run, 400 ns after en rises. It stays inside the
-10 mV band at every corner, but at ss_cold the wake-up figure is judged
-against values that still move by 6.41 mV.
+10 mV band at every corner, but the wake-up figures are judged against
+these values, which are still moving, so each is a lower bound; the
+ss_cold figure, 358.5 ns, is judged against values that still move by
+6.41 mV, the most of any corner.
 
 .. image:: plots/if_response.png
 
@@ -324,13 +334,16 @@ LO buffer's 0.3 pF change, which the held-quad ac bench does not contain.
    ===================================  ==========  =========  =========  =============  =========  =========
    figure                               limit       tt         ss_cold    ss_cold_lowrc  ss_hot     ff_hot
    ===================================  ==========  =========  =========  =============  =========  =========
-   supply current, en low (uA)          1 (tt),     0.75       0.62       0.46           0.99       2.34
-                                        20 (ff_hot)
+   supply current, en low (uA)          1 tt,       0.75       0.62       0.46           0.99       2.34
+                                        20 ff_hot
    wake-up (ns)                         <= 300      316.5      358.5      329.6          349.3      282.6
    quad gate peak (V)                   <= 1.5      1.279      1.284      1.213          1.231      1.239
    ===================================  ==========  =========  =========  =============  =========  =========
 
-   Wake-up misses 300 ns at four corners and stays in signoff/pending. The
+   The wake-up figures hold for this sequence alone, a 300 ns power-down
+   with the LO and the reference stopped; a shorter power-down, or one with
+   the LO, RF or reference left running, has not been run. Wake-up misses
+   300 ns at four corners and stays in signoff/pending. The
    slowest node is a CCII's quasi-floating gate, or at ss_cold and ss_hot the
    IF common mode that recovers with it (design notes, 10.1). The model
    holds its output at zero while en is low and takes no wake-up time.
@@ -339,14 +352,14 @@ LO buffer's 0.3 pF change, which the held-quad ac bench does not contain.
 ----------------------
 
 The output offset is taken with the LO running and no RF tone, over 30
-fixed-seed mismatch samples at tt on the extracted core. The two CCII
-offsets are commutated into the RF path, so their difference drives a DC
-current that the Z copies multiply into the output. The mean and 3 sigma
-span -51.8 to +51.4 mV against the 100 mV limit (mean -0.2 mV, sigma
-17.2 mV), and the quad gate averages move by at most 0.064 mV across the
-offset window in any sample. The CI run of commit c1f390a gave -44.0 to
-+38.3 mV; the drawn CCII's PMOS array was reordered between the two runs,
-and the change was not traced further.
+fixed-seed mismatch samples at tt (offset bench, four cells extracted,
+the LO buffer's schematic). The two CCII offsets are commutated into the
+RF path, so their difference drives a DC current that the Z copies
+multiply into the output. In the CI run of commit 63f4a30 that section 4
+names, the 30 offsets lie between -33.0 and +22.7 mV, with a mean of
++1.0 mV and a sigma of 14.1 mV, so the mean and 3 sigma span -41.3 to
++43.3 mV against the 100 mV limit, and the quad gate averages move by at
+most 0.030 mV across the offset window in any sample.
 
 8. Linearity
 ------------
@@ -360,6 +373,9 @@ and the change was not traced further.
    earlier, and a tone whose phase turns more than 0.05 degrees is refused.
    IIP3 is the available tone power plus half the ratio of the mean
    fundamental to a product, in dB, and the rows take the worse product.
+   The table below and those of 8.2 come from the CI run of commit
+   63f4a30 that section 4 names (four cells extracted, the LO buffer's
+   schematic without wire loads).
 
    The two tones rise over their first 72 ns as the integral of a 40 ns
    and a 32 ns rectangle convolved, whose spectrum is zero at both IF
@@ -372,20 +388,20 @@ and the change was not traced further.
    corner                  IIP3      from 18.75   from 37.5    IM3, lower /
                            (dBm)     MHz (dBm)    MHz (dBm)    upper (dBc)
    ======================  ========  ===========  ===========  ===============
-   tt                      +6.40     +6.40        +6.64        -72.8 / -73.3
-   ss_cold                 +3.08     +3.45        +3.08        -66.9 / -66.2
-   ss_cold_lowrc           +3.62     +3.92        +3.62        -67.9 / -67.3
-   ss_hot                  +2.10     +2.10        +2.18        -64.2 / -64.4
-   ff_hot                  +6.44     +6.44        +8.50        -72.9 / -77.0
+   tt                      +5.47     +5.47        +7.26        -71.0 / -74.5
+   ss_cold                 +4.03     +4.14        +4.03        -68.3 / -68.1
+   ss_cold_lowrc           +4.80     +4.80        +4.82        -69.6 / -69.7
+   ss_hot                  +3.68     +3.68        +4.11        -67.4 / -68.3
+   ff_hot                  +5.73     +5.73        +8.84        -71.5 / -77.7
    ======================  ========  ===========  ===========  ===============
 
-   The least intercept is +2.10 dBm at ss_hot. Runs at -35, -30 and
+   The least intercept is +3.68 dBm at ss_hot. Runs at -35, -30 and
    -25 dBm (``make twotone-levels`` on commit d9411a4, before the tones'
    rise and without ss_hot) grew every product within 0.5 of 3 dB per dB
    at the four corners of that run, and the intercept moved 0.2 to 0.9 dB
    over that range (design notes, section 7). The products stand within
-   0.8 dB of each other except at ff_hot, where the lower one is 4.1 dB
-   above the upper one.
+   0.9 dB of each other at ss_cold, ss_cold_lowrc and ss_hot; the lower one
+   is 3.6 dB above the upper one at tt and 6.2 dB above it at ff_hot.
 
    .. image:: plots/twotone_spectrum.png
 
@@ -418,17 +434,16 @@ and the change was not traced further.
    worse product, the figure that every IIP3 row reads. The model's conversion gain and IIP3 are
    compared with the same whole-mixer run on transistors.
 
-   The parameters extracted in the CI run of commit 5b76193 are given
-   below.
+   The parameters extracted in the same run are given below.
 
    ================  ==========  ==========  =============  ==========  ==========
    parameter         tt          ss_cold     ss_cold_lowrc  ss_hot      ff_hot
    ================  ==========  ==========  =============  ==========  ==========
-   Zin (ohm)         368-j137    438-j183    412-j177       526-j283    346-j129
-   Gc (mS)           1.707       1.354       1.438          1.063       1.753
-   G3 (A/V^3)        -1.01e-3    -1.59e-3    -1.52e-3       -1.44e-3    -1.05e-3
-   r1 (ohm)          2935        3036        2690           3164        2833
-   fp (MHz)          319         282         358            309         375
+   Zin (ohm)         344-j120    406-j155    383-j156       446-j176    329-j119
+   Gc (mS)           1.756       1.469       1.548          1.295       1.794
+   G3 (A/V^3)        -1.33e-3    -1.43e-3    -1.29e-3       -1.32e-3    -1.29e-3
+   r1 (ohm)          2925        3025        2680           3152        2823
+   fp (MHz)          309         273         345            298         361
    ================  ==========  ==========  =============  ==========  ==========
 
    The model's IIP3 from two -30 dBm tones is compared below with the
@@ -438,16 +453,16 @@ and the change was not traced further.
    corner                  model     worse        better       difference
                            (dBm)     (dBm)        (dBm)        (dB)
    ======================  ========  ===========  ===========  ==========
-   tt                      +6.39     +6.40        +6.64        -0.016
-   ss_cold                 +3.06     +3.08        +3.45        -0.012
-   ss_cold_lowrc           +3.61     +3.62        +3.92        -0.008
-   ss_hot                  +2.09     +2.10        +2.18        -0.015
-   ff_hot                  +6.43     +6.44        +8.50        -0.014
+   tt                      +5.45     +5.47        +7.26        -0.018
+   ss_cold                 +4.02     +4.03        +4.14        -0.012
+   ss_cold_lowrc           +4.79     +4.80        +4.82        -0.012
+   ss_hot                  +3.66     +3.68        +4.11        -0.018
+   ff_hot                  +5.72     +5.73        +8.84        -0.016
    ======================  ========  ===========  ===========  ==========
 
    The model stands within 0.02 dB of the worse product at every corner,
-   and is pessimistic for the better one by 2.06 dB at ff_hot and by 0.08
-   to 0.38 dB elsewhere.
+   and is pessimistic for the better one by 3.12 dB at ff_hot, 1.81 dB at
+   tt and 0.03 to 0.45 dB elsewhere.
 
 9. Noise
 --------

@@ -488,3 +488,9 @@ and by the clean-clone CI run named in the README. No limit was eased.
      - First and last stages biased from their own outputs (design notes,
        2.16)
      - row conversion_gain_mismatch
+   * - 40
+     - LO level given without tolerance; offset and intercept figures of
+       unnamed earlier runs in datasheet sections 7 and 8
+     - minor
+     - LO at least 0 dBm; sections 7 and 8 from section 4's run
+     - datasheet sections 3, 7 and 8

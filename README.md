@@ -43,7 +43,7 @@ The project adds rows of its own in the same run.
 |---|---|---|---|---|
 | supply current with en low, reference and LO off | at most 1 uA | 0.75 uA | tt only | startup |
 | the same at ff_hot, for leakage | at most 20 uA | | 2.34 uA | startup |
-| wake-up from en rising, LO running, every settling node | at most 300 ns | 316.5 ns | 358.5 ns (ss_cold), **not met**, pending | startup |
+| wake-up from en rising, LO running, every settling node | at most 300 ns | 316.5 ns | 358.5 ns (ss_cold), a lower bound, **not met**, pending | startup |
 | highest quad gate voltage across power-down and wake-up | at most 1.5 V | 1.279 V | 1.284 V (ss_cold) | startup |
 | IIP3 on transistors, two -30 dBm tones, worse product | at least 0 dBm | +5.47 dBm | +3.68 dBm (ss_hot) | model (whole-mixer run) |
 | model IIP3 less transistor IIP3, worse product | within 1 dB | -0.018 dB | -0.018 dB (tt) | model |
@@ -57,7 +57,7 @@ The project adds rows of its own in the same run.
 | move of each quad gate's average across the conversion window | at most 10 mV | 0.022 mV | 0.030 mV (ss_hot) | conversion |
 | the same across the offset window, every mismatch sample | at most 10 mV | 0.030 mV | tt only | offset |
 
-Every row of the specification is met at the five locked corners, and every project row but wake-up. The first and last inverters of each LO chain are AC coupled and biased from their own outputs, so that the mismatch between its stages cannot stall it: over 10 fixed-seed mismatch samples at each of ss_cold and ss_cold_lowrc the gain is 12.10 to 13.21 dB (row conversion_gain_mismatch, doc/design_notes.rst, 2.16). The mixer powers down through the pin en: every mirror of the bias cell turns off, each LO chain stops with every quad gate at vss, and each CCII's quasi-floating gate is joined to vdd. Wake-up is 282.6 ns at ff_hot and 316.5 to 358.5 ns elsewhere, because the quasi-floating gates return from vdd through their 31 kohm resistors once the bias cell's timer opens their bypass; it stays in `signoff/pending` after four recorded attempts (doc/design_notes.rst, section 10).
+Every row of the specification is met at the five locked corners, and every project row but wake-up. The first and last inverters of each LO chain are AC coupled and biased from their own outputs, so that the mismatch between its stages cannot stall it: over 10 fixed-seed mismatch samples at each of ss_cold and ss_cold_lowrc the gain is 12.10 to 13.21 dB (row conversion_gain_mismatch, doc/design_notes.rst, 2.16). The mixer powers down through the pin en: every mirror of the bias cell turns off, each LO chain stops with every quad gate at vss, and each CCII's quasi-floating gate is joined to vdd. Wake-up is 282.6 ns at ff_hot and 316.5 to 358.5 ns elsewhere; the ss_cold figure is a lower bound, because the values it is judged against are still moving when the run ends (doc/datasheet.rst, section 4). It is slow because the quasi-floating gates return from vdd through their 31 kohm resistors once the bias cell's timer opens their bypass; it stays in `signoff/pending` after four recorded attempts (doc/design_notes.rst, section 10).
 
 All five leaf cells are drawn. Each is signed off alone by its own configuration in the same CI run, with zero DRC errors in the kit's deck, an LVS match and one row of its own: the LO buffer's gate swing (0.88 V at tt), the quad's on-resistance, the CCII's X impedance, the IF load's transimpedance (1459 ohm at tt) and the Y voltage (0.250 V at tt). The drawn LO buffer swings the quad gates by only 0.149 V at ss_cold: its stage nodes carry 16 to 22 fF of wiring, which leaves its inverters too little gain at 5.5 GHz at ss and 1.08 V. With it in place the mixer converted at 2.50 dB at ss_cold, so the mixer keeps the schematic, and both items stay in `signoff/pending` (doc/design_notes.rst, 2.15). `make kit-rules` measures two kit rules on all five GDS files: the latch-up tie distance (1.44 to 3.44 um against 20 um) and the spacing beside a wide line (0.245 um or more on Metal3, against 0.24 um). The three planted faults of signoff/blovey.toml were caught in that run: the CCII's Miller capacitor returned to x (phase_margin_ccii, 40.5 deg at ss_hot), and two slips of the IF load, planted in its layout script and schematic alike, against row iip3_ss_hot: the load resistors at twice their length (-0.17 dBm) and on rhigh where rppd is needed (-3.55 dBm). The fourth, a missing Via2 on the quad, belongs to signoff/switch_quad.toml, whose cell has not changed since LVS caught it in the CI run of commit 7d8067e. The top level (Crf, Rs and the wiring between the cells) stays hand-written SPICE with estimated wire loads.
 
